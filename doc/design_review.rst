@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had the requirements and the plan
+only, worked concrete cases through it by hand and reported the faults that they could show. The
+table keeps each fault with its failing case, its severity, the fix that the plan now carries and the
+row or run that covers it. Row names are those of ``signoff/reith.toml`` and the locked limits.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff, 125 C and 1.62 V the output current source has only 0.22 V above the output peak.
+       With a Vdsat of 0.17 V it loses 1 to 1.5 % of its current at each positive peak, which
+       gives HD3 of -51 to -58 dBc. None of the three CI corners reaches that condition.
+     - Breaks SFDR
+     - Current source sized for a Vdsat of at most 0.10 V there, OTA tail raised to 40 uA for the
+       larger gate load.
+     - Row ``sfdr_fast_low_supply`` (sfdr at fast_hot with vdd = 1.62 V), and the crossing runs.
+   * - R2
+     - Noise at 125 C. The follower at a fixed VSG of 0.75 V runs at a gm/Id of 3 to 4 and its
+       current source at 10 to 15, so the excess factor is 3 to 4, not 1.5. With 0.9 pF per output
+       the differential noise is 200 to 238 uV.
+     - Breaks noise
+     - A 1.2 pF MIM of its own on each output (about 1.7 pF in all), budget 180 uV.
+     - Row ``noise`` at 125 C at every corner.
+   * - R3
+     - At slow_cold the loop holds VSG at 0.75 V while the LVT threshold rises by about 0.24 V.
+       The follower current falls to a fraction of its tt value and cannot slew the 23 mV/ns
+       Nyquist tone into C_out. The lag recovers in hold through the gate capacitance onto the
+       floating hold node.
+     - Breaks SFDR, may bind power
+     - Measure the replica current at the three corners first, size the follower for
+       2 x C_out x 23 mV/ns at slow_cold, then check power at tt.
+     - Row ``sfdr`` at slow_cold, row ``power`` at tt, and the first measurement in the design notes.
+   * - R4
+     - The classic bootstrap keeps the NMOS that passes the input to the pass-gate PMOS on the
+       substrate, where its gate-to-bulk voltage reaches 2.07 V against 1.90 V. A clock-doubled
+       top-plate charger sees about 3.1 V.
+     - Breaks overstress
+     - Every NMOS with a boosted gate sits in its side's p-well. The top plate is charged by a PMOS
+       whose gate is the boosted node.
+     - Row ``overstress``, which names the worst device.
+   * - R5
+     - At the sampling edge, a bottom-plate ground device on phi1_b pulls a diffusion in the
+       floating p-well to 0 V for 0.3 to 0.6 ns before phi2 grounds the well. About 50 uA flows,
+       part of which silicon collects on the hold side. The simulator shows no failing figure.
+     - Risk to SFDR
+     - The bottom plate is grounded on phi2, no earlier than the bulk.
+     - Row ``pwell_forward_bias``: the stress bench prints the largest forward bias of any junction
+       in the two p-wells.
+   * - R6
+     - At fast_hot, with the discharge device as wide as its cascode, the node between them falls
+       to about 0.25 V while the gate is still at 2.43 V, so the cascode sees 2.18 V for tens of ps.
+     - Breaks overstress
+     - Discharge device about half the width of its cascode. The stress bench steps by a few ps at
+       the clock edges.
+     - Row ``overstress``.
+   * - R7
+     - In the noise run, gmin across every junction beats a 1 TOhm holding resistor, so the boosted
+       node sits near 0.7 V at 27 C and near ground at 125 C. The switch is then off, kT/C_H leaves
+       the band and the figure reads about 80 uV low.
+     - False verdict
+     - The boosted nodes are held at their end-of-track values through 10 MOhm, and the deck
+       prints the boosted VGS and fails below 0.8 x vdd.
+     - Row ``noise_operating_point``, and the deck's own error line.
+   * - R8
+     - A loop broken at vcs puts the bench source on the current-source gates, so the dominant pole
+       moves up about 200 times and the margin reads near zero on a loop with about 85 degrees.
+     - False verdict
+     - The loop is opened at the OTA's non-inverting input, where vcs stays loaded.
+     - Row ``cm_loop_stability``, and the planted fault with swapped OTA inputs.
+   * - R9
+     - A wake-up figure taken from the continuous output common mode sees the pedestal square
+       wave and the dip that the tone causes each cycle, so the row could never pass and real
+       settling was never measured.
+     - False verdict
+     - The common mode is sampled at the end of each hold, the final value is the mean of the last
+       16 samples before 4 us, and the worst sample after 2 us is reported, with the tone.
+     - Row ``wakeup_cm``.
+
+Second review
+-------------
+
+A second reading of the plan against the specification found four more cases. Each one holds for
+the plan as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The 60 dB SFDR row runs on the schematic sampler only. Extra capacitance on the drawn boosted
+       node (100 fF against 0.4 pF) would lower the gate drive by about 20 % and make it depend on
+       the input, while the schematic row still passes.
+     - Main row unproven
+     - The configuration that holds the drawn sampler carries the ``sfdr`` row itself, with the
+       extracted sampler in the full chain, at every corner and at ff, 125 C, 1.62 V.
+     - Not built yet: listed in ``signoff/pending`` until the sampler is drawn.
+   * - S2
+     - en acts on the bias and buffer directly but reaches ready only through the clocked
+       synchroniser. If clk stops before two falling edges after en falls, or en drops for less
+       than a clock period, the flops never see the low level and ready stays high through a
+       power-down and the next wake-up.
+     - Invalid samples
+     - Both synchroniser flops and the ready counter are cleared asynchronously while en is low
+       and released by the clock. The controller's bench runs both sequences.
+     - Not built yet: listed in ``signoff/pending`` with the controller.
+   * - S3
+     - A MOS model holds source and drain junctions only. The junction of each switched p-well to
+       the deep n-well (50 to 100 fF for a 10 x 10 um well) is missing, so the bulk switch wins its
+       race against the gate more easily in simulation than on silicon.
+     - Breaks overstress on silicon
+     - The sampler carries the kit's p-well to deep n-well diode on each switched p-well, the deep
+       n-well's diode to the substrate, and a junction to the substrate on each n-well that is not
+       tied to vdd, with the planned areas.
+     - Rows ``overstress`` and ``pwell_forward_bias``. The extracted netlist must carry the same
+       diodes once the sampler is drawn.
+   * - S4
+     - No figure compares the settled output common mode with the 1.2 V reference. The wake-up
+       figure subtracts its own final value, so a 50 mV error would pass every row.
+     - SAR sees a wrong common mode
+     - The wakeup bench prints the settled common mode less vref, and the pedestal bench prints
+       it under mismatch. Budget 30 mV: common-mode pedestal about 10 mV, loop error 2 mV,
+       replica and OTA mismatch 15 mV at three sigma.
+     - Rows ``cm_offset`` (every corner) and ``cm_offset_mismatch`` (30 samples at tt).

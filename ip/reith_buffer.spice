@@ -1,0 +1,92 @@
+* REITH output buffer with replica common-mode loop
+
+.subckt reith_buffer vdd vss hold_p hold_n inp inn outp outn vref en ibias
+xloop vdd vss hold_p hold_n inp inn outp outn vref en ibias rep rep reith_buffer_loop
+.ends reith_buffer
+
+* The cmloop testbench opens the loop between rep and sense, so vcs keeps its full load.
+.subckt reith_buffer_loop vdd vss hold_p hold_n inp inn outp outn vref en ibias rep sense
+
+* Multi-finger devices have an even nf. Each inner diffusion strip is 0.58 um long and is
+* shared by two fingers, so ad = as = 0.29*W and pd = ps = W + 0.58*nf.
+
+* enable inverter
+xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* en's 0.1 ns edge kicked en_b past the rails through the gate-drain capacitance; 9 fF holds it
+xc_en_b en_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* follower p, eight units
+* 2 um a unit gives 108 uA a side at ss, -40 C, against 2 x 2 pF x 23 mV/ns for the Nyquist
+* slope into the MIM and the load at the high cap corner.
+xfp1 vss hold_p outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp2 vss hold_p outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp3 vss hold_p outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp4 vss hold_p outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp5 vss hold_p outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp6 vss hold_p outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp7 vss hold_p outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp8 vss hold_p outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Vdsat is 0.085 V at 59 uA a unit (ff, 125 C, 1.62 V), where 0.22 V is left above the output peak.
+* L stays at 0.35 um so that vcs remains above 0.6 V at ss, -40 C, where this device's threshold is 1.1 V.
+xsp1 outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsp2 outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsp3 outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsp4 outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsp5 outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsp6 outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsp7 outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsp8 outp vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+* 1.2 pF besides the 0.5 pF load keeps kT/C of the follower and its source inside the noise budget.
+xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+
+* follower n, eight units
+xfn1 vss hold_n outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn2 vss hold_n outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn3 vss hold_n outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn4 vss hold_n outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn5 vss hold_n outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn6 vss hold_n outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn7 vss hold_n outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn8 vss hold_n outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1 outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsn2 outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsn3 outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsn4 outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsn5 outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsn6 outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsn7 outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xsn8 outn vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+
+* output pull-downs
+xpdp outp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdn outn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* input common-mode averager
+xrap inp vicm vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xran inn vicm vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+
+* replica, one unit
+xfr vss vicm rep rep sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsr rep vcs vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
+
+* tail mirror from ibias
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OTA pair and load
+* The replica output drives the diode side, which is the non-inverting input. The lvt load keeps
+* the mirror node clear of the tail at ss, -40 C and 1.62 V.
+xinp mirror sense tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xinn vcs vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xldp mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+xldn vcs mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+
+* power-down
+xoffcs vcs en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xofftail ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends reith_buffer_loop

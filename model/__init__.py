@@ -1,0 +1,1 @@
+"""Measurement code and, later, the behavioural model of REITH."""

@@ -1,0 +1,53 @@
+"""Loop gain and phase margin from an AC run with the loop opened."""
+
+import dataclasses
+
+import numpy as np
+
+
+class LoopError(Exception):
+    """The sweep can't give a margin: too short, not finite, or never crossing unity gain."""
+
+
+@dataclasses.dataclass
+class Margin:
+    phase_margin_deg: float
+    loop_gain_db: float
+    unity_hz: float
+
+
+def loop_gain(injected, returned):
+    """T = -returned / injected, so that negative feedback reads positive at low frequency."""
+    injected, returned = np.asarray(injected, complex), np.asarray(returned, complex)
+    if injected.shape != returned.shape or injected.size < 3 or np.any(injected == 0):
+        raise LoopError("the injected and returned signals must match in length, with three points or more")
+    return -returned / injected
+
+
+def margin(frequency, gain):
+    """Phase margin at the first unity-gain crossing, and the gain at the lowest frequency.
+
+    The phase is unwrapped from its value at the lowest frequency, taken in (-270, 90] degrees. A loop that
+    is positive feedback at low frequency therefore starts near -180 degrees and reads a margin near zero or
+    below, never the 180 degrees that a plain unwrap from +180 would give.
+    """
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    if frequency.shape != gain.shape or frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise LoopError("the sweep needs three or more rising frequencies, one gain each")
+    if not np.all(np.isfinite(gain)):
+        raise LoopError("the loop gain holds values that are not finite")
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    start = (phase[0] + 270) % 360 - 270
+    if start <= -270:
+        start += 360
+    phase += start - phase[0]
+    below = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if magnitude[0] < 0 or not below.size:
+        raise LoopError(f"the loop gain never crosses unity in the sweep (from {magnitude[0]:.1f} dB to {magnitude[-1]:.1f} dB)")
+    index = below[0]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    logs = np.log10(frequency[index:index + 2])
+    unity = 10 ** (logs[0] + share * (logs[1] - logs[0]))
+    crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+    return Margin(float(180 + crossing_phase), float(magnitude[0]), float(unity))

@@ -1,0 +1,188 @@
+"""Figures of the REITH benches, read from the waveforms that each deck writes.
+
+Run as `python3 -m model.post BENCH [--dir FOLDER]` after the deck; it prints `name = value` lines.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import fit, loop, ron, sampling, spectrum, stress, waveform
+
+SAMPLE_HZ = 40e6
+
+
+def _supply(plot):
+    """The supply of the run, from the vdd node, which a bench feeds from an ideal source."""
+    return float(np.median(plot["vdd"]))
+
+
+def _pairs(plot, vdd, count):
+    """The last count (end of track, end of hold) pairs: each sampling edge with the hold that follows it."""
+    falls = sampling.crossings(plot.scale, plot["clk"], vdd / 2, rising=False)
+    rises = sampling.crossings(plot.scale, plot["clk"], vdd / 2, rising=True)
+    pairs = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if later.size:
+            pairs.append((fall, later[0]))
+    if len(pairs) < count:
+        raise sampling.SamplingError(f"the record holds {len(pairs)} whole hold phases, and {count} are needed")
+    return np.asarray(pairs[-count:])
+
+
+def _differential(plot, plus, minus, moments):
+    return sampling.at(plot.scale, plot[plus] - plot[minus], moments)
+
+
+def function(plot, args):
+    vdd = _supply(plot)
+    pairs = _pairs(plot, vdd, args.count)
+    held = _differential(plot, "outp", "outn", pairs[:, 1])
+    inputs = _differential(plot, "inp", "inn", pairs[:, 0])
+    step = 50e-12
+    slopes = (_differential(plot, "inp", "inn", pairs[:, 0] + step) - _differential(plot, "inp", "inn", pairs[:, 0] - step)) / (2 * step)
+    line = fit.line(held, inputs, slopes)
+    return {"gain": line.gain, "error_mv": line.error * 1e3, "offset_mv": line.offset * 1e3, "delay_ps": line.delay * 1e12}
+
+
+def sfdr(plot, args):
+    vdd = _supply(plot)
+    pairs = _pairs(plot, vdd, args.count)
+    held = _differential(plot, "outp", "outn", pairs[:, 1])
+    tone = spectrum.coherent_bin(args.tone, SAMPLE_HZ, args.count)
+    found = spectrum.sfdr(held, tone)
+    if int(np.argmax(spectrum.power_bins(held)[1:]) + 1) != tone:
+        raise spectrum.SpectrumError(f"the largest bin is not the tone's bin {tone}, so the record does not hold the tone")
+    amplitude = np.sqrt(found.signal * 2)
+    return {"sfdr_db": found.sfdr_db, "spur_bin": found.spur_bin, "amplitude_mv": amplitude * 1e3}
+
+
+def ron_bench(plot, args):
+    vdd = _supply(plot)
+    moments = np.asarray(sampling.end_of_track(plot.scale, plot["clk"], vdd, after=args.after))
+    if moments.size < 4:
+        raise sampling.SamplingError(f"the record holds {moments.size} ends of track after {args.after:g} s")
+    found = {}
+    for side in ("p", "n"):
+        currents = sampling.at(plot.scale, plot[f"i(@ipositive{side}[current])"] + plot[f"i(@inegative{side}[current])"], moments)
+        pins = sampling.at(plot.scale, plot[f"in{side}"], moments)
+        drops = sampling.at(plot.scale, plot[f"xdut.hold_{side}"], moments) - pins
+        # The test current returns through the input's source resistance, so the open-circuit level is the
+        # pin voltage less that drop.
+        levels = pins - args.source_ohms * currents
+        active = np.abs(currents) > 0.5 * np.max(np.abs(currents))
+        found[side] = ron.resistances(levels[active], currents[active], drops[active], resolution=args.resolution)
+    spreads = [ron.variation_pct(values.values()) for values in found.values()]
+    every = [value for values in found.values() for value in values.values()]
+    return {"variation_pct": max(spreads), "ron_max_ohm": max(every), "ron_min_ohm": min(every), "levels": len(found["p"])}
+
+
+def stress_bench(plot, args):
+    vdd = _supply(plot)
+    devices = stress.devices(args.netlist)
+    extremes = stress.terminal_extremes(plot, devices)
+    worst = stress.worst(extremes)
+    forward = stress.forward_bias(plot, devices)
+    print(f"stress worst device: {worst.device} {worst.pair} {worst.volts:.4f} V at {worst.time * 1e9:.3f} ns")
+    print(f"stress largest p-well forward bias: {forward.device} {forward.pair} {forward.volts * 1e3:.1f} mV at {forward.time * 1e9:.3f} ns")
+    return {"margin_mv": stress.margin_mv(extremes, vdd), "forward_mv": forward.volts * 1e3, "devices": sum(bool(item.polarity) for item in devices)}
+
+
+def pedestal(plot, args):
+    vdd = _supply(plot)
+    pairs = _pairs(plot, vdd, args.count)
+    steps = _differential(plot, "outp", "outn", pairs[:, 1]) - _differential(plot, "outp", "outn", pairs[:, 0])
+    common = sampling.at(plot.scale, (plot["outp"] + plot["outn"]) / 2 - plot["vref"], pairs[:, 1])
+    return {"diff_mv": float(np.mean(steps)) * 1e3, "diff_spread_mv": float(np.ptp(steps)) * 1e3, "cm_offset_mv": float(np.mean(common)) * 1e3}
+
+
+def wakeup(plot, args):
+    vdd = _supply(plot)
+    enabled = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)
+    if enabled.size != 1:
+        raise sampling.SamplingError(f"en rises {enabled.size} times in the record, and the bench needs exactly one")
+    start = float(enabled[0])
+    if plot.scale[-1] < start + args.final - 1e-9:
+        raise sampling.SamplingError(f"the record ends {plot.scale[-1] - start:.3g} s after en, short of {args.final:g} s")
+    moments = np.asarray(sampling.end_of_hold(plot.scale, plot["clk"], vdd, after=start))
+    moments = moments[moments <= start + args.final]
+    common = sampling.at(plot.scale, (plot["outp"] + plot["outn"]) / 2, moments)
+    final = float(np.mean(sampling.last(list(common), 16, "ends of hold before the final value")))
+    late = np.abs(common[moments >= start + args.settle] - final)
+    if not late.size:
+        raise sampling.SamplingError(f"no end of hold lies between {args.settle:g} s after en and the final value")
+    outside = moments[np.abs(common - final) > args.band]
+    reference = float(np.mean(sampling.at(plot.scale, plot["vref"], moments[-16:])))
+    return {"cm_error_mv": float(late.max()) * 1e3, "cm_offset_mv": (final - reference) * 1e3,
+            "cm_final_v": final, "settle_ns": (float(outside[-1]) - start) * 1e9 if outside.size else 0.0}
+
+
+def startup(plot, args):
+    vdd = _supply(plot)
+    enabled = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)
+    if enabled.size != 1:
+        raise sampling.SamplingError(f"en rises {enabled.size} times in the record, and the bench needs exactly one")
+    current = plot["i(vsense)"]
+    tail = plot.scale >= plot.scale[-1] - args.window
+    final = float(np.mean(current[tail]))
+    if not final > 0:
+        raise sampling.SamplingError(f"the bias current ends at {final * 1e6:.3g} uA, so the bias never started")
+    outside = plot.scale[np.abs(current - final) > 0.05 * final]
+    settled = float(outside[-1]) if outside.size else float(enabled[0])
+    if settled >= plot.scale[-1] - args.window:
+        raise sampling.SamplingError("the bias current is still moving in the last part of the record")
+    return {"settle_ns": (settled - float(enabled[0])) * 1e9, "ibias_ua": final * 1e6}
+
+
+def cmloop(plot, args):
+    gain = loop.loop_gain(plot["sense"], plot[args.returned])
+    found = loop.margin(plot.scale, gain)
+    return {"phase_margin_deg": found.phase_margin_deg, "loop_gain_db": found.loop_gain_db, "unity_mhz": found.unity_hz / 1e6}
+
+
+BENCHES = {"function": (function, "Transient"), "sfdr": (sfdr, "Transient"), "ron": (ron_bench, "Transient"),
+           "stress": (stress_bench, "Transient"), "pedestal": (pedestal, "Transient"), "wakeup": (wakeup, "Transient"),
+           "startup": (startup, "Transient"), "cmloop": (cmloop, "AC")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.post", description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--raw", help="the waveform file (default: BENCH.raw in the run folder)")
+    parser.add_argument("--netlist", help="the deck that ran (default: run.sp in the run folder)")
+    parser.add_argument("--count", type=int, default=64, help="held samples to read")
+    parser.add_argument("--tone", type=float, default=19.375e6, help="input tone of the sfdr bench, Hz")
+    parser.add_argument("--after", type=float, default=0.0, help="ignore edges before this time, s")
+    parser.add_argument("--source-ohms", type=float, default=100.0, help="ron: source resistance of each input, ohm")
+    parser.add_argument("--resolution", type=float, default=5e-3, help="ron: input levels closer than this are one level, V")
+    parser.add_argument("--settle", type=float, default=2e-6, help="wakeup: the row holds samples from this long after en, s")
+    parser.add_argument("--final", type=float, default=4e-6, help="wakeup: the final value is taken up to this long after en, s")
+    parser.add_argument("--band", type=float, default=10e-3, help="wakeup: settling band for settle_ns, V")
+    parser.add_argument("--window", type=float, default=50e-9, help="startup: the final value is the mean of this last span, s")
+    parser.add_argument("--returned", default="rep", help="cmloop: the node where the loop returns")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.dir)
+    args.netlist = args.netlist or folder / "run.sp"
+    measure, kind = BENCHES[args.bench]
+    try:
+        plot = waveform.read_plot(args.raw or folder / f"{args.bench}.raw", kind)
+        figures = measure(plot, args)
+    except (waveform.WaveformError, sampling.SamplingError, spectrum.SpectrumError, fit.FitError, ron.RonError,
+            stress.NetlistError, loop.LoopError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

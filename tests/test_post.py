@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from model import post
+from tests import rawwriter
+
+PERIOD, EDGE, VDD = 25e-9, 0.1e-9, 1.8
+
+
+def clocked(held, tracked, lead=4):
+    """A record whose clk is high (track) in the first half of each period.
+
+    The output shows tracked[k] through the track phase of period k and held[k] through the hold phase that
+    follows, so a reading at the wrong edge picks the tracked value.
+    """
+    time, clock, output = [], [], []
+    for period, (hold_value, track_value) in enumerate(zip(np.r_[[0.0] * lead, held], np.r_[[0.0] * lead, tracked])):
+        start = period * PERIOD
+        for moment, level, value in ((0, 0, None), (EDGE, VDD, None), (3 * EDGE, VDD, track_value), (PERIOD / 2, VDD, track_value),
+                                     (PERIOD / 2 + EDGE, 0, track_value), (PERIOD / 2 + 3 * EDGE, 0, hold_value), (PERIOD - EDGE, 0, hold_value)):
+            time.append(start + moment)
+            clock.append(level)
+            output.append(output[-1] if value is None and output else (value if value is not None else 0.0))
+    end = time[-1] + EDGE
+    for moment, level in ((end, 0), (end + EDGE, VDD), (end + 2 * EDGE, VDD)):
+        time.append(moment)
+        clock.append(level)
+        output.append(output[-1])
+    return np.array(time), np.array(clock), np.array(output)
+
+
+def write_transient(path, time, **columns):
+    return rawwriter.write(path, "Transient Analysis", {"time": time, "v(vdd)": np.full(time.size, VDD), **columns})
+
+
+def tone(third):
+    angle = 2 * np.pi * 31 * np.arange(64) / 64 + 0.2
+    return 0.4 * np.sin(angle) + third * np.sin(3 * angle)
+
+
+def run(capsys, *argv):
+    code = post.main(list(map(str, argv)))
+    out, err = capsys.readouterr()
+    values = dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in out.splitlines() if " = " in line)
+    return code, values, err
+
+
+def test_sfdr_reads_the_end_of_hold(tmp_path, capsys):
+    held = tone(0.4e-3)
+    time, clock, output = clocked(held, tone(0.04))
+    write_transient(tmp_path / "sfdr.raw", time, **{"v(clk)": clock, "v(outp)": 1.2 + output / 2, "v(outn)": 1.2 - output / 2})
+    code, values, _ = run(capsys, "sfdr", "--dir", tmp_path)
+    assert code == 0
+    assert values["sfdr_db"] == pytest.approx(60.0, abs=1e-3)
+    assert values["amplitude_mv"] == pytest.approx(400.0, rel=1e-4)
+
+
+def test_pedestal_is_hold_less_track(tmp_path, capsys):
+    tracked = np.full(8, 0.010)
+    time, clock, output = clocked(tracked + 0.002, tracked)
+    write_transient(tmp_path / "pedestal.raw", time, **{"v(clk)": clock, "v(outp)": 1.19 + output / 2, "v(outn)": 1.19 - output / 2,
+                                                        "v(vref)": np.full(time.size, 1.2)})
+    code, values, _ = run(capsys, "pedestal", "--dir", tmp_path, "--count", 4)
+    assert code == 0
+    assert values["diff_mv"] == pytest.approx(2.0, abs=1e-9)
+    assert values["cm_offset_mv"] == pytest.approx(-10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("spikes", [(0.004, 0.007), (0.007, 0.004)])
+def test_wakeup_takes_the_worst_late_sample_in_either_order(tmp_path, capsys, spikes):
+    count = 170
+    common = np.full(count, 1.19)
+    common[:20] = 0.8
+    common[[90, 120]] = 1.19 + np.array(spikes)
+    time, clock, output = clocked(list(common), list(common - 0.05), lead=0)
+    enable = np.where(time > 5e-9, VDD, 0.0)
+    write_transient(tmp_path / "wakeup.raw", time, **{"v(clk)": clock, "v(outp)": output, "v(outn)": output,
+                                                      "v(en)": enable, "v(vref)": np.full(time.size, 1.2)})
+    code, values, _ = run(capsys, "wakeup", "--dir", tmp_path)
+    assert code == 0
+    assert values["cm_error_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert values["cm_offset_mv"] == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_missing_waveform_fails_with_no_figure(tmp_path, capsys):
+    code, values, err = run(capsys, "sfdr", "--dir", tmp_path)
+    assert code == 1
+    assert values == {}
+    assert "no such waveform file" in err
+
+
+def test_garbled_waveform_fails_with_no_figure(tmp_path, capsys):
+    (tmp_path / "function.raw").write_bytes(b"Title: x\nPlotname: Transient Analysis\n\x00\x01garbage")
+    code, values, err = run(capsys, "function", "--dir", tmp_path)
+    assert code == 1
+    assert values == {}
+    assert err
+
+
+def test_short_record_fails(tmp_path, capsys):
+    time, clock, output = clocked(list(tone(0.0)[:10]), list(tone(0.0)[:10]))
+    write_transient(tmp_path / "sfdr.raw", time, **{"v(clk)": clock, "v(outp)": output, "v(outn)": -output})
+    code, values, err = run(capsys, "sfdr", "--dir", tmp_path)
+    assert code == 1
+    assert values == {}
+    assert "64 are needed" in err
+
+
+def ron_record(path, resistance_p, resistance_n):
+    """Two levels, plus and minus 100 uA, the end of track at each falling clk edge."""
+    time, clock, columns = [], [], {name: [] for name in ("v(inp)", "v(inn)", "v(xdut.hold_p)", "v(xdut.hold_n)", "i(@ipositivep[current])",
+                                                           "i(@inegativep[current])", "i(@ipositiven[current])", "i(@inegativen[current])")}
+    levels = [0.25] * 4 + [0.45] * 4
+    for cycle, level in enumerate(levels):
+        current = 1e-4 if cycle % 2 == 0 else -1e-4
+        pin = level + 100 * current
+        values = {"v(inp)": pin, "v(inn)": pin, "v(xdut.hold_p)": pin + current * resistance_p[level],
+                  "v(xdut.hold_n)": pin + current * resistance_n[level], "i(@ipositivep[current])": max(current, 0),
+                  "i(@inegativep[current])": min(current, 0), "i(@ipositiven[current])": max(current, 0), "i(@inegativen[current])": min(current, 0)}
+        start = cycle * PERIOD
+        for moment, level_clock in ((0.2e-9, VDD), (PERIOD / 2, VDD), (PERIOD / 2 + EDGE, 0), (PERIOD - EDGE, 0)):
+            time.append(start + moment)
+            clock.append(level_clock)
+            for name, value in values.items():
+                columns[name].append(value)
+    return write_transient(path, np.array(time), **{"v(clk)": np.array(clock)}, **{name: np.array(value) for name, value in columns.items()})
+
+
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_ron_takes_the_worse_side_in_either_order(tmp_path, capsys, worse):
+    wide, narrow = {0.25: 50.0, 0.45: 55.0}, {0.25: 50.0, 0.45: 51.0}
+    ron_record(tmp_path / "ron.raw", *((wide, narrow) if worse == "p" else (narrow, wide)))
+    code, values, _ = run(capsys, "ron", "--dir", tmp_path)
+    assert code == 0
+    assert values["variation_pct"] == pytest.approx(10.0, abs=1e-6)
+    assert values["ron_max_ohm"] == pytest.approx(55.0, abs=1e-6)
+    assert values["levels"] == 2

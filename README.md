@@ -1,0 +1,81 @@
+# REITH
+
+REITH is a differential track-and-hold hard macro on SKY130 for the 10-bit SAR of a radio receiver's
+baseband. It samples at 40 MS/s with 60 dB SFDR for a 0.8 Vpp differential tone near Nyquist, takes
+its input at a 0.45 V common mode and drives the SAR's 0.5 pF a side at a 1.2 V common mode. It has a
+power-down pin and a defined wake-up.
+
+Each side samples through a bootstrapped nfet_01v8 in deep n-well. While tracking, the switch's
+p-well follows its source, so neither its gate drive nor its threshold depends on the input, and the
+on-resistance stays flat. While holding, the well is grounded. The bootstrap keeps every terminal
+voltage within the supply even though the gate rises above it. The held value drives a PMOS source
+follower (pfet_01v8_lvt, body on source), whose current a replica loop on a five-transistor OTA trims
+so that the outputs sit at the 1.2 V reference. A beta multiplier biases the loop, and en powers
+everything down.
+
+```
+              vdd                                     vref (1.2 V, 1 kOhm)
+               |                                        |
+ inp --100R--+--[reith_sampler: bootstrap switch]--hold_p--[reith_buffer: PMOS SF]-- outp --0.5 pF
+ inn --100R--+--[reith_sampler: bootstrap switch]--hold_n--[reith_buffer: PMOS SF]-- outn --0.5 pF
+             |         ^ phi1 phi1_b phi2 phi2_b                 ^ vcs
+             +-- 2 x 50 kOhm averager -> vicm -> replica SF -> 5T OTA (against vref)
+ clk -->[reith_clkgen: NAND non-overlap]        [reith_bias: beta multiplier] -> ibias (10 uA)
+ en  --> clkgen run, bias, buffer
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply; the deep n-well sits at vdd |
+| inp, inn | analog in | 0.45 V common mode, 0.8 Vpp differential | tracked while clk is high |
+| outp, outn | analog out | 1.2 V common mode | each drives 0.5 pF |
+| clk | digital in | 40 MHz, 50 % duty | high is track, the falling edge samples |
+| en | digital in | high is on | low powers the macro down |
+| vref | analog in | 1.2 V | output common-mode reference, a gate input only |
+
+Until the controller is added, the clock driver's run input follows en directly, and en should move
+only while clk is low.
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| reith_clkgen | ip/reith_clkgen.spice | clk buffer, NAND-pair non-overlap generator, run gating, phase drivers |
+| reith_sampler | ip/reith_sampler.spice | both bootstrapped switches with bulk switching, bootstrap and hold capacitors, well diodes |
+| reith_buffer | ip/reith_buffer.spice | PMOS followers, current sources, output MIMs, averager, replica, OTA, power-down |
+| reith_bias | ip/reith_bias.spice | beta multiplier with res_high_po, start-up, power-down |
+| reith_top | ip/reith_top.spice | the four blocks wired, with estimated wire loads |
+
+The benches are plain ngspice decks in `benches/`. Each feeds the macro through 100 ohm a side,
+clk through 50 ohm with 0.1 ns edges and vref through 1 kOhm, and loads each output with a 0.5 pF
+kit MIM. The measurement code that reads their waveforms (held samples at the end of hold, FFT and
+SFDR, the line fit, Ron, the terminal-voltage scan, the loop margin) lives in `model/` and has its
+own tests in `tests/`. The design review is in `doc/design_review.rst` and the design notes, with
+every failure met so far, in `doc/design_notes.rst`.
+
+## Sign-off
+
+The project needs these tools on the machine: ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run
+signoff/reith.toml` runs every bench at the three corners (tt; ss at 1.62 V and -40 C with high
+resistors and capacitors; ff at 1.98 V and 125 C with low ones), with fixed-seed mismatch where a row
+asks for it, and holds each figure to the specification. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending` with its reason.
+
+Set-up and use, from a clone:
+
+```
+python3 -m pip install numpy scipy matplotlib pytest
+make check
+```
+
+`make check` runs the tests of the measurement code, then `signoff run` on every configuration in
+`signoff/`, then prints the open items. CI runs the same through `.ci/run`. `make sfdr` prints the
+typical SFDR from one schematic run.
