@@ -58,6 +58,56 @@ eighth). Power at tt then follows.
 Design failures
 ---------------
 
+Sampler and clock driver
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Top plate overstressed with the bottom plate grounded on phi2
+   With C_boot's bottom plate held at the input until phi2, the top plate stayed at vin + vdd while
+   the gate discharged to 0 V, which put 2.2 V across the pass device, the charger and the pass-gate
+   pull-up. The bottom plate is now grounded on phi1_b together with the gate discharge. R5's
+   concern (a diffusion in the floating p-well pulled to ground before the well) is met another way:
+   the bottom-plate switches are substrate devices, and the p-well holds only the main switch and
+   its bulk-to-input switch.
+
+Slow gate discharge
+   With the pass device's gate held at the input, the pass device stayed on during the discharge,
+   drained C_boot and left the gate at 2.1 V when phi2 rose. The pass gate now follows the bottom
+   plate through a phi1 device and is lifted by a phi1_b device at the sampling edge.
+
+Bottom plate at the start of track
+   Left floating, the bottom plate dipped to -0.47 V while the gate charged. Tied to the input early,
+   it lifted the top plate above gate + vdd. A short release delay now holds it at ground while a wide
+   charger supplies the gate charge from vdd, then releases it to the input.
+
+Non-overlap gap spread
+   Short-channel inverters spread the gap 2.2 to 1 over the corners, so 0.3 to 0.6 ns could not be
+   met. A starved stage with a long-channel resistor and feedback from the phase drivers' inputs
+   brought the spread to 1.75 to 1 (0.33 to 0.57 ns).
+
+Clock driver stack node below ground
+   When run falls with clk low, both devices of the gating stack are off and the gate charge of the
+   lower one left their common node at -0.18 V, so the upper device saw vdd + 0.18 V. A 20 fF MIM on
+   that node holds it.
+
+Well diode model stops the transient
+   The kit's pw2dn model of the p-well to deep n-well junction made ngspice's transient fail with
+   "timestep too small" at clock edges. The kit's pw2nd_05v5 diode stands in, its area chosen for the
+   same 30 fF at 1.35 V of reverse bias (within 3 % from 0.97 to 1.98 V). Removing the diode, or the
+   substitute, both ran.
+
+Bias and buffer
+~~~~~~~~~~~~~~~
+
+Start-up node pulled below ground at enable
+   The bias start-up node (kick) went to -0.5 V at every rising edge of en, first with its pull-up's
+   gate on en_b and then with the pull-up's source on en, so the inject device saw vdd + 0.5 V. The
+   pull-up is now always on (0.5 uA, also in power-down) and the clear device is short.
+
+en_b past the rails
+   The 0.1 ns edge of en kicked the enable inverters' outputs of the bias and buffer about 0.1 V
+   past the rails through the gate-drain capacitance. A 9 fF MIM on each en_b holds them.
+
+
 Common-mode OTA did not regulate
    The first OTA had a pfet_01v8 mirror load. Its threshold is 1.0 to 1.1 V at tt and when cold, so
    the diode needed 1.37 V of VSG and pushed the NMOS pair into triode, and the outputs sat at 1.47
@@ -82,6 +132,25 @@ Start-up cannot be shown by an operating point
    A copy of the bias without its start-up device still lands on the working state in .op, even
    with a nodeset at the zero state, yet stays off in a transient from power-down. Start-up is
    therefore shown by the transient from the all-off state (the startup bench), never by .op.
+
+Benches
+~~~~~~~
+
+Ideal sources stopped the transients
+   With ideal voltage sources for the supply, clk and en, whole-macro transients stopped with
+   "timestep too small" on the sources' branch currents. The fixture now drives every node from a
+   Norton equivalent of the same source and resistance (the supply through 1 ohm), and measures the
+   supply current with a 0 V source in series.
+
+Held values at the simulator's resolution
+   With the default reltol of 1e-3 the 64 held values carried numerical spurs near -58 dBc at tt;
+   a 20 ps step limit only moved them to -67 dBc. With reltol 1e-4 the typical SFDR reads 75.6 dB
+   and with 1e-5 it reads 76.1 dB, so the benches use 1e-4 (and the ron bench 1e-5).
+
+Test current changing at the moment of measurement
+   The first ron bench ended its test current pulse on the same clock edge at which it read the
+   drop, so it read a current halfway down its edge and Ron about 30 % high. The pulse now lasts until
+   after the switch opens.
 
 A positive-feedback loop latched in the loop-gain run
    With the OTA inputs swapped, the loop-gain run latched vcs to a rail at its operating point,

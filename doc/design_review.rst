@@ -138,3 +138,46 @@ the plan as it was written.
        it under mismatch. Budget 30 mV: common-mode pedestal about 10 mV, loop error 2 mV,
        replica and OTA mismatch 15 mV at three sigma.
      - Rows ``cm_offset`` (every corner) and ``cm_offset_mismatch`` (30 samples at tt).
+
+Review of the sampler as built
+------------------------------
+
+The first sampler departs from the plan: C_boot's bottom plate is grounded on phi1_b with the gate
+discharge (not on phi2), it reaches the input through two substrate switches, the NMOS that passed
+the input to the pass-gate PMOS is gone, a short release delay holds the bottom plate at ground at the
+start of track, and a pw2nd diode stands in for the p-well to deep n-well junction. A reviewer who had
+no part in the design worked these through at tt, slow_cold, fast_hot and ff and ss at 125 C and
+1.62 V, by hand and with block simulations, and found three faults. R5's failing case no longer
+applies, since no bottom-plate diffusion sits in the p-well; the largest p-well forward bias stays
+near 0.12 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - run falls while clk is low. Both devices of the clock driver's gating stack are then off and
+       the lower one's gate charge leaves their node at -0.18 V, so the upper device sees vdd + 0.18 V
+       (-80 mV of margin at tt, -90 mV at fast_hot) until the next clk edge, or for as long as clk
+       stays low.
+     - Breaks overstress
+     - A 20 fF MIM on the stack node.
+     - Row ``overstress`` (the stress bench lowers en while clk is low).
+   * - A2
+     - In the noise run at fast_hot, 9 nA of leakage out of the boosted node through the 10 MOhm
+       holding resistor pulls the gate 87 mV below its end-of-track value, the ratio reads 0.78 and
+       the deck fails although the switch really runs at 0.82 x vdd.
+     - False verdict
+     - Hold the boosted node through 1 MOhm.
+     - Row ``noise_operating_point``.
+   * - A3
+     - The clock input buffer and the clk input of the gating NAND switch at 40 MHz in power-down,
+       about 2 uA at 125 C on their own.
+     - Misses a stretch row
+     - Gate clk with run at the input stage. Not done yet; the row gates nothing.
+     - Stretch row ``powerdown_stretch``, printed by every run.

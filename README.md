@@ -40,7 +40,44 @@ only while clk is low.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (every block as transistors with the kit's models,
+junction areas and estimated wire loads, no layout extracted), from the run `signoff run
+signoff/reith.toml` of this revision. The sign-off verdict of that run is SIGNOFF OPEN: every row that
+is not met, and every part not built yet, stands in `signoff/pending`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| held gain (function) | 0.85 to 1.0, tt | 0.868 | | | met |
+| held error | at most 2 mV | 1.25 mV | 1.55 mV | 0.82 mV | met |
+| SFDR, 19.375 MHz, held values | at least 60 dB | 76.5 dB | 69.1 dB | 69.0 dB | met |
+| SFDR, ff, 125 C, 1.62 V (own row) | at least 60 dB | | | 63.2 dB | met |
+| Ron spread, 0.25 to 0.65 V | at most 10 % | 3.4 % | 4.6 % | 3.2 % | met |
+| overstress margin | at least 0 mV | 28.6 mV | 9.1 mV | 17.1 mV | met |
+| p-well forward bias (own row) | at most 300 mV | 99 mV | 121 mV | 118 mV | met |
+| pedestal sigma, 30 mismatch samples | at most 3 mV | 0.036 mV | | | met |
+| wake-up common mode after 2 us | at most 10 mV | 0.15 mV | 0.46 mV | 0.40 mV | met |
+| power, 40 MS/s, 0.5 pF a side | at most 3.6 mW | 1.22 mW | | | met |
+| output noise, 125 C, estimate from .noise | at most 200 uV | 128 uV | 116 uV | 141 uV | met |
+| boosted VGS in the noise run (own row) | at least 0.8 vdd | 0.834 | 0.848 | 0.817 | met |
+| CM loop phase margin | at least 60 deg | 80.0 deg | 80.7 deg | 79.0 deg | met |
+| bias start-up to 5 % | at most 1000 ns | 97 ns | 167 ns | 76 ns | met |
+| output CM less vref, with the tone (own row) | within 30 mV | -16.0 mV | -14.1 mV | -19.4 mV | met |
+| output CM less vref, 3 sigma, 30 samples (own row) | within 30 mV | -46.0 mV | | | missed, pending |
+| model SFDR against transistors | within 3 dB | | | | model not built, pending |
+| controller bench, reset, flow, slack | none | | | | controller not built, pending |
+| SFDR stretch | at least 66 dB | 76.5 dB | 69.1 dB | 69.0 dB | met (stretch) |
+| power-down current, 125 C, clk running | at most 2 uA | 3.2 uA | 2.4 uA | 10.0 uA | missed (stretch) |
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
+fast_hot (ff, 1.98 V, 125 C, low resistors and capacitors). The noise and power-down rows run at
+125 C at each corner's process and supply. The crossings at 125 C and 1.62 V are in
+`doc/crossings.rst`.
+
+The figures in `doc/figures` are drawn by `doc/plot_figures.py` from the waveforms of the same run
+(schematic, three corners): the held-value spectrum, Ron against the input, the wake-up of the output
+common mode and the common-mode loop gain.
+
+![Held-value spectrum](doc/figures/spectrum.png)
 
 ## Blocks
 
