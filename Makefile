@@ -1,7 +1,8 @@
 # REITH: benches, measurement code and sign-off
 
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+# every configuration; the locked limits files are included by them, not run alone
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check test signoff pending sfdr lint
 
