@@ -92,8 +92,8 @@ Clock driver stack node below ground
 Well diode model stops the transient
    The kit's pw2dn model of the p-well to deep n-well junction made ngspice's transient fail with
    "timestep too small" at clock edges. The kit's pw2nd_05v5 diode stands in, its area chosen for the
-   same 30 fF at 1.35 V of reverse bias (within 3 % from 0.97 to 1.98 V). Removing the diode, or the
-   substitute, both ran.
+   same 30 fF at 1.35 V of reverse bias (within 3 % from 0.97 to 1.98 V). The same runs completed
+   with the diode removed and with the substitute.
 
 Bias and buffer
 ~~~~~~~~~~~~~~~

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model import loop, post, ron, sampling, spectrum, waveform  # noqa: E402
+from model import loop, post, sampling, spectrum, waveform  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -42,13 +42,7 @@ def spectrum_figure(runs, figure):
 
 def ron_figure(runs, figure):
     for corner in CORNERS:
-        plot = transient(runs, "ron", corner)
-        vdd = post._supply(plot)
-        moments = np.asarray(sampling.end_of_track(plot.scale, plot["clk"], vdd, after=55e-9))
-        currents = sampling.at(plot.scale, plot["i(@ipositivep[current])"] + plot["i(@inegativep[current])"], moments)
-        pins = sampling.at(plot.scale, plot["inp"], moments)
-        drops = sampling.at(plot.scale, plot["xdut.hold_p"], moments) - pins
-        found = ron.resistances(pins - 100 * currents, currents, drops, resolution=5e-3)
+        found = post.ron_side(transient(runs, "ron", corner), "p", 55e-9, 100.0, 5e-3)
         figure.gca().plot(list(found), list(found.values()), marker="o", label=corner)
     axes = figure.gca()
     axes.set(xlabel="input, V", ylabel="Ron, ohm", ylim=(0, None))

@@ -61,21 +61,24 @@ def sfdr(plot, args):
     return {"sfdr_db": found.sfdr_db, "spur_bin": found.spur_bin, "amplitude_mv": amplitude * 1e3}
 
 
-def ron_bench(plot, args):
+def ron_side(plot, side, after, source_ohms, resolution):
+    """{open-circuit input level: Ron} of one side, from the test current at each end of track after a time."""
     vdd = _supply(plot)
-    moments = np.asarray(sampling.end_of_track(plot.scale, plot["clk"], vdd, after=args.after))
+    moments = np.asarray(sampling.end_of_track(plot.scale, plot["clk"], vdd, after=after))
     if moments.size < 4:
-        raise sampling.SamplingError(f"the record holds {moments.size} ends of track after {args.after:g} s")
-    found = {}
-    for side in ("p", "n"):
-        currents = sampling.at(plot.scale, plot[f"i(@ipositive{side}[current])"] + plot[f"i(@inegative{side}[current])"], moments)
-        pins = sampling.at(plot.scale, plot[f"in{side}"], moments)
-        drops = sampling.at(plot.scale, plot[f"xdut.hold_{side}"], moments) - pins
-        # The test current returns through the input's source resistance, so the open-circuit level is the
-        # pin voltage less that drop.
-        levels = pins - args.source_ohms * currents
-        active = np.abs(currents) > 0.5 * np.max(np.abs(currents))
-        found[side] = ron.resistances(levels[active], currents[active], drops[active], resolution=args.resolution)
+        raise sampling.SamplingError(f"the record holds {moments.size} ends of track after {after:g} s")
+    currents = sampling.at(plot.scale, plot[f"i(@ipositive{side}[current])"] + plot[f"i(@inegative{side}[current])"], moments)
+    pins = sampling.at(plot.scale, plot[f"in{side}"], moments)
+    drops = sampling.at(plot.scale, plot[f"xdut.hold_{side}"], moments) - pins
+    # The test current returns through the input's source resistance, so the open-circuit level is the
+    # pin voltage less that drop.
+    levels = pins - source_ohms * currents
+    active = np.abs(currents) > 0.5 * np.max(np.abs(currents))
+    return ron.resistances(levels[active], currents[active], drops[active], resolution=resolution)
+
+
+def ron_bench(plot, args):
+    found = {side: ron_side(plot, side, args.after, args.source_ohms, args.resolution) for side in ("p", "n")}
     spreads = [ron.variation_pct(values.values()) for values in found.values()]
     every = [value for values in found.values() for value in values.values()]
     return {"variation_pct": max(spreads), "ron_max_ohm": max(every), "ron_min_ohm": min(every), "levels": len(found["p"])}
