@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model import loop, post, sampling, spectrum, waveform  # noqa: E402
+from measure import loop, post, sampling, spectrum, waveform  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 

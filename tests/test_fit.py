@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import fit
+from measure import fit
 
 
 def sine(count=64, cycles=3):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import loop
+from measure import loop
 
 GAIN, POLE1, POLE2 = 1000.0, 1e4, 3e7
 

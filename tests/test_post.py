@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import post
+from measure import post
 from tests import rawwriter
 
 PERIOD, EDGE, VDD = 25e-9, 0.1e-9, 1.8

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import ron
+from measure import ron
 
 
 def samples(resistance_by_level, offset=2e-3):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import spectrum
+from measure import spectrum
 
 COUNT, TONE = 64, 31
 

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import stress
+from measure import stress
 
 CASE = pathlib.Path(__file__).parent / "cases" / "stress_netlist.sp"
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import waveform
+from measure import waveform
 from tests import rawwriter
 
 

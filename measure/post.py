@@ -1,6 +1,6 @@
 """Figures of the REITH benches, read from the waveforms that each deck writes.
 
-Run as `python3 -m model.post BENCH [--dir FOLDER]` after the deck; it prints `name = value` lines.
+Run as `python3 -m measure.post BENCH [--dir FOLDER]` after the deck; it prints `name = value` lines.
 """
 
 import argparse
@@ -166,7 +166,7 @@ EVERY_RUN = {"cmloop"}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.post", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python3 -m measure.post", description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--raw", help="the waveform file (default: BENCH.raw in the run folder)")

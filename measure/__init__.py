@@ -1,0 +1,1 @@
+"""Measurements of the REITH benches, read from the waveforms that the decks write."""

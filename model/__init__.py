@@ -1,1 +1,0 @@
-"""Measurement code and, later, the behavioural model of REITH."""

@@ -158,7 +158,7 @@ with the drawn areas. The picture is drawn by `doc/plot_layout.py` from the buil
 The benches are plain ngspice decks in `benches/`. Each feeds the macro through 100 ohm a side,
 clk through 50 ohm with 0.1 ns edges and vref through 1 kOhm, and loads each output with a 0.5 pF
 kit MIM. The measurement code that reads their waveforms (held samples at the end of hold, FFT and
-SFDR, the line fit, Ron, the terminal-voltage scan, the loop margin) lives in `model/` and has its
+SFDR, the line fit, Ron, the terminal-voltage scan, the loop margin) lives in `measure/` and has its
 own tests in `tests/`. The design review is in `doc/design_review.rst` and the design notes, with
 every failure met so far, in `doc/design_notes.rst`.
 
