@@ -11,7 +11,7 @@
 isupply 0 supply {vdd}
 rsupply supply 0 1
 vsense supply vdd 0
-xdut vdd 0 inp inn outp outn clk en vref reith_top
+xdut vdd 0 inp inn outp outn clk en vref ready reith_top
 
 * inputs: 100 ohm a side
 rinp inp 0 100
@@ -24,6 +24,9 @@ ren en 0 50
 * 1.2 V reference through 1 kOhm
 iref 0 vref {1.2 / 1k}
 rref vref 0 1k
+
+* ready into a logic input of the SAR
+cready ready 0 5f
 
 * SAR sampling capacitance, 0.5 pF a side
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65

@@ -1,5 +1,6 @@
 * REITH function: 1.875 MHz, 0.8 Vpp differential at 0.45 V common mode, 40 MS/s, 64 held values
 .include fixture.spice
+.include ctrl_cosim.spice
 * At the fixture's 1e-4 the simulator's own error put about 1 mV of scatter on the 64 held values,
 * half the row's limit, so this bench tightens it.
 .option reltol=1e-5
@@ -7,7 +8,8 @@
 
 * clk: 40 MHz, 0.1 ns edges, high is track
 iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n)
-ien 0 en {vdd / 50}
+* en rises at 1 ns, so that the controller starts cleared
+ien 0 en pwl(0 0 1n 0 1.1n {vdd / 50})
 
 * three cycles in 64 samples
 iinp 0 inp sin({0.45 / 100} {0.2 / 100} 1.875meg 0 0 10)

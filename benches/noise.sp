@@ -1,5 +1,6 @@
 * REITH noise: track mode, inputs at 0.45 V, differential output noise from 1 kHz to 10 GHz, an estimate from .noise
 .include fixture.spice
+.include ctrl_settled.spice
 .param vdd=1.8
 .param boost_guess={0.45 + 0.9 * vdd}
 

@@ -1,5 +1,6 @@
 * REITH powerdown: en low, clk running at 40 MHz, inputs at 0.45 V, supply current
 .include fixture.spice
+.include ../ip/reith_ctrl.spice
 .param vdd=1.8
 
 * clk: 40 MHz, 0.1 ns edges, high is track

@@ -1,5 +1,6 @@
 * REITH stress: full-scale 19.375 MHz tone, en toggled while clk is low, a few ps steps, every terminal voltage
 .include fixture.spice
+.include ctrl_cosim.spice
 .param vdd=1.8
 * peak voltages need small steps, not the fine tolerance that held values need
 .option reltol=1e-3

@@ -3,11 +3,14 @@
 .include reith_sampler.spice
 .include reith_buffer.spice
 .include reith_bias.spice
+* reith_ctrl comes from the deck: the Icarus view (benches/ctrl_cosim.spice) in the long decks, or
+* the kit's cells (reith_ctrl.spice) where the controller's own transistors count
 
-.subckt reith_top vdd vss inp inn outp outn clk en vref
+.subckt reith_top vdd vss inp inn outp outn clk en vref ready
 
-* blocks; run follows en until the controller is placed
-xclkgen vdd vss clk en phi1 phi1_b phi2 phi2_b reith_clkgen
+* blocks
+xctrl vdd vss clk en run ready reith_ctrl
+xclkgen vdd vss clk run phi1 phi1_b phi2 phi2_b reith_clkgen
 xsampler vdd vss inp inn hold_p hold_n phi1 phi1_b phi2 phi2_b reith_sampler
 xbuffer vdd vss hold_p hold_n inp inn outp outn vref en ibias reith_buffer
 xbias vdd vss en ibias reith_bias

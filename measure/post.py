@@ -120,8 +120,83 @@ def wakeup(plot, args):
         raise sampling.SamplingError(f"no end of hold lies between {args.settle:g} s after en and the final value")
     outside = moments[np.abs(common - final) > args.band]
     reference = float(np.mean(sampling.at(plot.scale, plot["vref"], moments[-16:])))
+
+    # ready and run from the controller
+    readies = sampling.crossings(plot.scale, plot["ready"], vdd / 2, rising=True)
+    runs = sampling.crossings(plot.scale, plot["xdut.run"], vdd / 2, rising=True)
+    if readies.size != 1 or runs.size != 1:
+        raise sampling.SamplingError(f"run rises {runs.size} and ready {readies.size} times after en, and the bench needs one each")
+    ready = float(readies[0])
+    after_ready = np.abs(common[moments >= ready] - final)
+    if not after_ready.size:
+        raise sampling.SamplingError("no end of hold lies between ready and the final value")
     return {"cm_error_mv": float(late.max()) * 1e3, "cm_offset_mv": (final - reference) * 1e3,
-            "cm_final_v": final, "settle_ns": (float(outside[-1]) - start) * 1e9 if outside.size else 0.0}
+            "cm_final_v": final, "settle_ns": (float(outside[-1]) - start) * 1e9 if outside.size else 0.0,
+            "run_ns": (float(runs[0]) - start) * 1e9, "ready_ns": (ready - start) * 1e9,
+            "ready_error_mv": float(after_ready.max()) * 1e3}
+
+
+def ctrl_cells(plot, args):
+    """Run and ready against clk and en: each edge must come on the edge that the controller's count gives."""
+    vdd = _supply(plot)
+    clock_falls = sampling.crossings(plot.scale, plot["clk"], vdd / 2, rising=False)
+    en_rises = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)
+    en_falls = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=False)
+    run_rises = sampling.crossings(plot.scale, plot["xdut.run"], vdd / 2, rising=True)
+    run_falls = sampling.crossings(plot.scale, plot["xdut.run"], vdd / 2, rising=False)
+    ready_rises = sampling.crossings(plot.scale, plot["ready"], vdd / 2, rising=True)
+    ready_falls = sampling.crossings(plot.scale, plot["ready"], vdd / 2, rising=False)
+
+    def next_fall(moment, count):
+        later = clock_falls[clock_falls > moment]
+        return float(later[count - 1]) if later.size >= count else None
+
+    def near(found, expected):
+        return [float(moment - expected) for moment in found if expected is not None and 0 <= moment - expected < args.within]
+
+    # run rises on the second falling edge after en, where en then stays high for two edges
+    misses = 0
+    run_delays, ready_delays, drop_delays = [], [], []
+    expected_runs = 0
+    for rise in en_rises:
+        fall = en_falls[en_falls > rise]
+        second = next_fall(rise, 2)
+        if second is None or (fall.size and fall[0] < second):
+            continue
+        expected_runs += 1
+        found = near(run_rises, second)
+        misses += len(found) != 1
+        run_delays += found
+        ready_edge = next_fall(second, args.ready_count)
+        if ready_edge is not None and (not fall.size or fall[0] > ready_edge):
+            found = near(ready_rises, ready_edge)
+            misses += len(found) != 1
+            ready_delays += found
+    misses += abs(run_rises.size - expected_runs)
+
+    # en low drops run, and ready where it was high, at once
+    for fall in en_falls:
+        run_was_high = sampling.at(plot.scale, plot["xdut.run"], [fall - 0.5e-9])[0] > vdd / 2
+        ready_was_high = sampling.at(plot.scale, plot["ready"], [fall - 0.5e-9])[0] > vdd / 2
+        for was_high, falls in ((run_was_high, run_falls), (ready_was_high, ready_falls)):
+            if was_high:
+                found = near(falls, fall)
+                misses += len(found) != 1
+                drop_delays += found
+    if expected_runs == 0:
+        raise sampling.SamplingError("en never stays high for two falling clk edges, so the record tests nothing")
+    figures = {"misses": misses, "run_rises": run_rises.size}
+
+    # delays of the edges that came, and the output common mode at the first two ends of hold after ready
+    for name, delays in (("run_ns", run_delays), ("ready_ns", ready_delays), ("drop_ns", drop_delays)):
+        if delays:
+            figures[name] = max(delays) * 1e9
+    if ready_rises.size:
+        moments = sampling.end_of_hold(plot.scale, plot["clk"], vdd, after=float(ready_rises[0]))[:2]
+        moments = sampling.last(moments, 2, "ends of hold after ready")
+        common = sampling.at(plot.scale, (plot["outp"] + plot["outn"]) / 2 - plot["vref"], moments)
+        figures["ready_cm_mv"] = float(np.mean(common)) * 1e3
+    return figures
 
 
 def startup(plot, args):
@@ -160,7 +235,7 @@ def cmloop(plots, args):
 
 BENCHES = {"function": (function, "Transient"), "sfdr": (sfdr, "Transient"), "ron": (ron_bench, "Transient"),
            "stress": (stress_bench, "Transient"), "pedestal": (pedestal, "Transient"), "wakeup": (wakeup, "Transient"),
-           "startup": (startup, "Transient"), "cmloop": (cmloop, "AC")}
+           "startup": (startup, "Transient"), "cmloop": (cmloop, "AC"), "ctrl_cells": (ctrl_cells, "Transient")}
 # benches whose measure takes every run of its kind in the file, in order
 EVERY_RUN = {"cmloop"}
 
@@ -179,6 +254,8 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=2e-6, help="wakeup: the row holds samples from this long after en, s")
     parser.add_argument("--final", type=float, default=4e-6, help="wakeup: the final value is taken up to this long after en, s")
     parser.add_argument("--band", type=float, default=10e-3, help="wakeup: settling band for settle_ns, V")
+    parser.add_argument("--ready-count", type=int, default=31, help="ctrl_cells: falling edges from run to ready")
+    parser.add_argument("--within", type=float, default=3e-9, help="ctrl_cells: an edge counts if it comes this soon, s")
     parser.add_argument("--window", type=float, default=50e-9, help="startup: the final value is the mean of this last span, s")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)

@@ -73,13 +73,33 @@ def test_wakeup_takes_the_worst_late_sample_in_either_order(tmp_path, capsys, sp
     common[:20] = 0.8
     common[[90, 120]] = 1.19 + np.array(spikes)
     time, clock, output = clocked(list(common), list(common - 0.05), lead=0)
-    enable = np.where(time > 5e-9, VDD, 0.0)
-    write_transient(tmp_path / "wakeup.raw", time, **{"v(clk)": clock, "v(outp)": output, "v(outn)": output,
-                                                      "v(en)": enable, "v(vref)": np.full(time.size, 1.2)})
+    write_wakeup(tmp_path, time, clock, output, ready_at=1000e-9)
     code, values, _ = run(capsys, "wakeup", "--dir", tmp_path)
     assert code == 0
     assert values["cm_error_mv"] == pytest.approx(7.0, abs=1e-6)
     assert values["cm_offset_mv"] == pytest.approx(-10.0, abs=1e-6)
+    assert values["run_ns"] == pytest.approx(45.0, abs=2)
+    assert values["ready_ns"] == pytest.approx(995.0, abs=2)
+    assert values["ready_error_mv"] == pytest.approx(7.0, abs=1e-6)
+
+
+def write_wakeup(path, time, clock, output, ready_at):
+    enable = np.where(time > 5e-9, VDD, 0.0)
+    run_level = np.where(time > 50e-9, VDD, 0.0)
+    ready = np.where(time > ready_at, VDD, 0.0)
+    write_transient(path / "wakeup.raw", time, **{"v(clk)": clock, "v(outp)": output, "v(outn)": output,
+                                                  "v(en)": enable, "v(vref)": np.full(time.size, 1.2),
+                                                  "v(xdut.run)": run_level, "v(ready)": ready})
+
+
+def test_wakeup_counts_the_error_from_ready_onward(tmp_path, capsys):
+    common = np.full(170, 1.19)
+    common[:20] = 0.8
+    time, clock, output = clocked(list(common), list(common - 0.05), lead=0)
+    write_wakeup(tmp_path, time, clock, output, ready_at=300e-9)
+    code, values, _ = run(capsys, "wakeup", "--dir", tmp_path)
+    assert code == 0
+    assert values["ready_error_mv"] == pytest.approx(390.0, abs=1e-6)
 
 
 def test_missing_waveform_fails_with_no_figure(tmp_path, capsys):
@@ -169,3 +189,46 @@ def test_cmloop_with_one_run_fails(tmp_path, capsys):
     assert code == 1
     assert values == {}
     assert "needs two" in err
+
+
+def controller_record(ready_count, run_late=0.0):
+    """clk, en, run and ready of a controller that follows the rules, with run optionally a period late."""
+    time = np.arange(0, 700e-9, 0.05e-9)
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    falls = np.arange(1, 40) * PERIOD - PERIOD / 2
+    en_edges = [(15e-9, 330e-9), (340e-9, 355e-9), (390e-9, 690e-9)]
+    enable = np.zeros(time.size)
+    run_level = np.zeros(time.size)
+    ready = np.zeros(time.size)
+    for rise, fall in en_edges:
+        enable[(time > rise) & (time <= fall)] = VDD
+        later = falls[falls > rise]
+        if later[1] < fall:
+            run_rise = later[1] + 0.3e-9 + run_late
+            run_level[(time > run_rise) & (time <= fall + 0.3e-9)] = VDD
+            ready_rise = falls[falls > later[1]][ready_count - 1] + 0.3e-9
+            if ready_rise < fall:
+                ready[(time > ready_rise) & (time <= fall + 0.3e-9)] = VDD
+    output = np.full(time.size, 1.19)
+    return time, {"v(clk)": clock, "v(en)": enable, "v(xdut.run)": run_level, "v(ready)": ready,
+                  "v(outp)": output, "v(outn)": output, "v(vref)": np.full(time.size, 1.2)}
+
+
+def test_ctrl_cells_finds_no_miss_in_a_correct_sequence(tmp_path, capsys):
+    time, columns = controller_record(ready_count=5)
+    write_transient(tmp_path / "ctrl_cells.raw", time, **columns)
+    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 5)
+    assert code == 0
+    assert values["misses"] == 0
+    assert values["run_rises"] == 2
+    assert values["run_ns"] == pytest.approx(0.3, abs=0.06)
+    assert values["drop_ns"] == pytest.approx(0.3, abs=0.06)
+    assert values["ready_cm_mv"] == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_ctrl_cells_counts_a_late_run_and_a_wrong_count(tmp_path, capsys):
+    time, columns = controller_record(ready_count=5, run_late=PERIOD)
+    write_transient(tmp_path / "ctrl_cells.raw", time, **columns)
+    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 4)
+    assert code == 0
+    assert values["misses"] >= 2
