@@ -45,5 +45,9 @@ noise v(outp,outn) iinp dec 20 1k 10g
 setplot noise2
 let out_uv = onoise_total * 1e6
 print out_uv
+
+* density for the datasheet
+setplot noise1
+write noise.raw onoise_spectrum
 .endc
 .end
