@@ -5,11 +5,13 @@
 PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+# a Python with the klayout module, for the layout picture
+PYTHON_EXE ?= python3
 
 # every configuration; the locked limits files are included by them, not run alone
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending sfdr venv crossings layout
+.PHONY: check test signoff pending sfdr venv crossings layout figures
 
 check: test signoff pending
 
@@ -55,3 +57,27 @@ crossings: venv layout
 			> build/crossings/$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) doc/crossings.py build/crossings $(CROSSING_BENCHES) > doc/crossings.rst
+
+# The datasheet's figures, each from one run of a bench at one corner under build/doc. A run that is
+# already there is kept. origin.txt records the commit and whether the files that the run reads had
+# changes that were not committed, because the figures print it.
+FIGURE_RUNS := ron:tt ron:slow_cold ron:fast_hot noise:tt noise:slow_cold noise:fast_hot \
+	wakeup:tt wakeup:slow_cold wakeup:fast_hot sfdr:tt sfdr:slow_cold sfdr:fast_hot
+SIMULATED := ip benches signoff layout measure
+
+figures: venv layout
+	mkdir -p build/doc
+	@for run in $(FIGURE_RUNS); do \
+		bench=$${run%%:*}; corner=$${run#*:}; folder=build/doc/$${bench}_$$corner; \
+		at=; [ $$bench = noise ] && at="--at temp=125"; \
+		[ -f $$folder/origin.txt ] && continue; \
+		rm -rf $$folder; \
+		signoff sim signoff/reith.toml $$bench --corner $$corner $$at -j 1 --out $$folder > build/doc/$${bench}_$$corner.log 2>&1 \
+			|| { echo "signoff sim $$bench at $$corner failed, see build/doc/$${bench}_$$corner.log"; exit 1; }; \
+		changed=$$(git status --porcelain -- $(SIMULATED) | wc -l); \
+		echo "commit $$(git rev-parse --short HEAD)$$( [ $$changed -gt 0 ] && echo ' with changes')" > $$folder/origin.txt; \
+		date -u +%Y-%m-%d >> $$folder/origin.txt; \
+		echo "ran $$bench at $$corner"; \
+	done
+	$(PYTHON) doc/plot_figures.py build/doc/*/
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/reith_sampler.gds doc/figures/reith_sampler.png

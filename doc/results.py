@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Prints the README's results table from the folders that `signoff run` leaves under build/signoff."""
+"""Prints the README's results table, or writes the datasheet's, from the folders that `signoff run` leaves under build/signoff."""
 
+import argparse
 import csv
 import json
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -15,27 +17,14 @@ class ResultsError(Exception):
     """A run folder lacks the report or the table that the results are read from."""
 
 
-def source(config):
-    """Which cells a configuration simulates as extracted layout, and which as schematics."""
+def entries_of(config, kind="spec"):
+    """{name: entry} of the [[spec]] or [[bench]] tables of a configuration and every file that it includes."""
     text = tomllib.loads((ROOT / config).read_text())
-    cells = text.get("library", {}).get("cells", [])
-    drawn = [cell["name"] for cell in text.get("cell", []) if cell.get("layout")]
-    if text.get("library", {}).get("layout"):
-        drawn = cells
-    if not drawn:
-        return "schematic"
-    rest = "; others schematic" if set(cells) - set(drawn) else ""
-    return "extracted " + ", ".join(drawn) + rest
-
-
-def rows_of(config):
-    """{row: spec entry} of a configuration and every file that it includes."""
-    text = tomllib.loads((ROOT / config).read_text())
-    rows = {}
+    entries = {}
     for included in [text["include"]] if isinstance(text.get("include"), str) else text.get("include", []):
-        rows.update(rows_of(included))
-    rows.update({spec["name"]: spec for spec in text.get("spec", [])})
-    return rows
+        entries.update(entries_of(included, kind))
+    entries.update({entry["name"]: entry for entry in text.get(kind, [])})
+    return entries
 
 
 def limit(spec):
@@ -65,15 +54,19 @@ def pending():
     return {(key.split(":")[0], key.split(":")[2]) for key in keys if key.count(":") == 2}
 
 
-def table(folder):
-    name = folder.name
+def judged(folder):
+    """{row: status} from a run's report, and its table of figures."""
     report, values = folder / "report.json", folder / "spec" / "values.csv"
     if not report.is_file() or not values.is_file():
         raise ResultsError(f"{folder}: no report.json or spec/values.csv, so the run did not finish")
-    status = {item["name"]: item["status"] for item in json.loads(report.read_text())["checks"]["spec"]["items"]}
+    return {item["name"]: item["status"] for item in json.loads(report.read_text())["checks"]["spec"]["items"]}, values
+
+
+def table(folder):
+    name = folder.name
+    status, values = judged(folder)
     status.update({row: "open (signoff/pending)" for config, row in pending() if config == name and row in status})
-    specs = rows_of(f"signoff/{name}.toml")
-    netlist = source(f"signoff/{name}.toml")
+    specs, benches = entries_of(f"signoff/{name}.toml"), entries_of(f"signoff/{name}.toml", "bench")
     found = {}
     with values.open() as handle:
         for record in csv.DictReader(handle):
@@ -92,20 +85,149 @@ def table(folder):
             lines.append(f"| {row} | {limit(spec)} | | | | no figure | {status.get(row, 'not run')} |")
             continue
         verdict = "stretch, gates nothing" if spec.get("stretch") else status.get(row, "not judged")
+        bench = spec["figure"].split(".")[0]
+        netlist = run_source(folder, bench, benches[bench])
         lines.append(f"| {row} | {limit(spec)} | " + " | ".join(cells.get(corner, "") for corner in CORNERS)
                      + f" | {netlist} | {verdict} |")
     return lines
 
 
+def netlists(run):
+    """(extracted, schematic) cell names of one run, from the cells that signoff wrote and the deck's own subcircuits."""
+    cells = run / "cells.spice"
+    deck = run / "run.sp"
+    if not cells.is_file() or not deck.is_file():
+        raise ResultsError(f"{run}: no cells.spice or run.sp, so the netlist of the run is unknown")
+    extracted, schematic = [], []
+    for line in cells.read_text().splitlines():
+        found = re.fullmatch(r"\* (reith_\w+)(, extracted by Magic)?", line.strip())
+        if found and found.group(1) in BLOCK_NAMES:
+            (extracted if found.group(2) else schematic).append(found.group(1))
+    # signoff writes a deck's own includes inline, so a block that a bench takes from ip/ itself shows
+    # as a subcircuit in run.sp (reith_buffer_loop is the buffer)
+    for line in deck.read_text().splitlines():
+        found = re.match(r"\s*\.subckt\s+(reith_[a-z]+)", line, re.IGNORECASE)
+        if found and found.group(1).lower() in BLOCK_NAMES and found.group(1).lower() not in extracted + schematic:
+            schematic.append(found.group(1).lower())
+    if not extracted and not schematic:
+        raise ResultsError(f"{run}: cells.spice names no REITH cell")
+    return extracted, schematic
+
+
+ABOUT = {
+    "sfdr_stretch": "SFDR as in the sfdr row, stretch goal",
+    "powerdown_stretch": "supply current with en low, clk running, 125 C",
+    "ctrl_bench": "controller RTL, self-checking bench in Icarus, failures",
+    "ctrl_reset": "controller reset test in Icarus, unknown outputs",
+    "ctrl_routed": "controller through the stock OpenROAD flow, routing violations",
+    "ctrl_slack_slow": "controller slack at the flow's slow corner, 5 % derate",
+    "ctrl_slack_fast": "controller slack at the flow's fast corner, 5 % derate",
+}
+
+BLOCK_NAMES = {"reith_sampler": "sampler", "reith_clkgen": "clock driver", "reith_buffer": "buffer", "reith_bias": "bias",
+               "reith_ctrl": "controller"}
+
+
+def describe(run):
+    """The netlist of one run in words, as 'extracted sampler; schematic clock driver, buffer, bias'."""
+    words = []
+    for kind, names in zip(("extracted", "schematic"), netlists(run)):
+        if names:
+            words.append(kind + " " + ", ".join(BLOCK_NAMES[name] for name in names))
+    return "; ".join(words)
+
+
+def run_source(folder, bench, entry):
+    """Model, or which blocks were extracted and which schematic, in the first run of a bench."""
+    if "command" in entry:
+        return "model" if bench == "model" else "command"
+    runs = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
+    if not runs:
+        raise ResultsError(f"{folder}: the bench {bench} has no run folder")
+    return describe(runs[0])
+
+
+def datasheet_rows(folder):
+    """Rows of one configuration's run: name, description, limit, {corner: figure}, source and status."""
+    name = folder.name
+    status, values = judged(folder)
+    opened = {row for config, row in pending() if config == name}
+    config = f"signoff/{name}.toml"
+    specs, benches = entries_of(config), entries_of(config, "bench")
+    found = {}
+    with values.open() as handle:
+        for record in csv.DictReader(handle):
+            corner, _, condition = record["where"].split(",")[0].partition(" ")
+            if corner not in CORNERS:
+                raise ResultsError(f"{values}: row {record['row']} is at an unknown corner {record['where']!r}")
+            found.setdefault(record["row"], {}).setdefault(corner, []).append((float(record["value"]), record["unit"],
+                                                                              condition.strip()))
+    rows = []
+    for row, spec in specs.items():
+        bench = spec["figure"].split(".")[0]
+        cells = {}
+        for corner, figures in found.get(row, {}).items():
+            condition = figures[0][2]
+            if spec.get("statistic") == "3sigma" and len(figures) == 2:
+                low, high = sorted(value for value, _, _ in figures)
+                text = f"{figure(low, '')} to {figure(high, figures[0][1])}"
+            else:
+                text = "; ".join(figure(value, unit) for value, unit, _ in figures)
+            cells[corner] = text + (f" ({condition})" if condition else "")
+        if row in opened:
+            verdict = "open"
+        elif spec.get("stretch"):
+            verdict = ("met" if status.get(row) == "pass" else "missed") + ", stretch"
+        else:
+            verdict = {"pass": "met", "fail": "missed"}.get(status.get(row), status.get(row, "not run"))
+        if not cells:
+            source = "no bench yet" if bench not in benches else "no figure"
+            cells = {corner: "open" for corner in spec.get("corners", CORNERS)}
+            verdict = "open" if row in opened or bench not in benches else verdict
+        else:
+            source = run_source(folder, bench, benches[bench])
+        rows.append((row, spec.get("about", ABOUT.get(row, row.replace("_", " "))), limit(spec), cells, source, verdict))
+    return rows
+
+
+def rst_table(folders, origin):
+    names = " and ".join(folder.name for folder in folders)
+    lines = [f".. Generated by doc/results.py --rst from the signoff run folders {names}. Do not edit.",
+             "",
+             f"Figures from {origin}.",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "   :widths: 14 26 12 10 10 10 12 6",
+             "",
+             "   * - Row",
+             "     - Condition",
+             "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source", "     - Status"]
+    for folder in folders:
+        for row, about, bound, cells, source, verdict in datasheet_rows(folder):
+            lines += [f"   * - ``{row}``", f"     - {about}", f"     - {bound}"]
+            lines += [f"     - {cells.get(corner, '')}" for corner in CORNERS]
+            lines += [f"     - {source}", f"     - {verdict}"]
+    return "\n".join(line.rstrip() for line in lines) + "\n"
+
+
 def main(argv):
-    if len(argv) < 2:
-        print("usage: results.py RUN_FOLDER [RUN_FOLDER ...]", file=sys.stderr)
-        return 2
-    print("| Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |")
-    print("|---|---|---|---|---|---|---|")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", metavar="RUN_FOLDER", help="build/signoff/NAME of each configuration")
+    parser.add_argument("--rst", metavar="FILE", help="write the datasheet's table to FILE in place of the README's")
+    parser.add_argument("--origin", help="the run, as the datasheet names it (which command, commit and date)")
+    args = parser.parse_args(argv[1:])
+    folders = [pathlib.Path(folder) for folder in args.folders]
     try:
-        for folder in argv[1:]:
-            print("\n".join(table(pathlib.Path(folder))))
+        if args.rst:
+            if not args.origin:
+                raise ResultsError("the datasheet's table must name its run: give --origin")
+            pathlib.Path(args.rst).write_text(rst_table(folders, args.origin))
+            return 0
+        print("| Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |")
+        print("|---|---|---|---|---|---|---|")
+        for folder in folders:
+            print("\n".join(table(folder)))
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
