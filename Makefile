@@ -59,10 +59,10 @@ crossings: venv layout
 	$(PYTHON) doc/crossings.py build/crossings $(CROSSING_BENCHES) > doc/crossings.rst
 
 # The datasheet's figures, each from one run of a bench at one corner under build/doc. A run that is
-# already there is kept. origin.txt records the commit and whether the files that the run reads had
-# changes that were not committed, because the figures print it.
+# already there is kept. origin.txt records the last commit that changed what the run reads, and
+# whether those files had changes that were not committed, because the figures print it.
 FIGURE_RUNS := ron:tt ron:slow_cold ron:fast_hot noise:tt noise:slow_cold noise:fast_hot \
-	wakeup:tt wakeup:slow_cold wakeup:fast_hot sfdr:tt sfdr:slow_cold sfdr:fast_hot
+	wakeup:tt wakeup:slow_cold wakeup:fast_hot sfdr:tt sfdr:slow_cold sfdr:fast_hot cmloop:tt cmloop:slow_cold cmloop:fast_hot
 SIMULATED := ip benches signoff layout measure
 
 figures: venv layout
@@ -75,7 +75,7 @@ figures: venv layout
 		signoff sim signoff/reith.toml $$bench --corner $$corner $$at -j 1 --out $$folder > build/doc/$${bench}_$$corner.log 2>&1 \
 			|| { echo "signoff sim $$bench at $$corner failed, see build/doc/$${bench}_$$corner.log"; exit 1; }; \
 		changed=$$(git status --porcelain -- $(SIMULATED) | wc -l); \
-		echo "commit $$(git rev-parse --short HEAD)$$( [ $$changed -gt 0 ] && echo ' with changes')" > $$folder/origin.txt; \
+		echo "commit $$(git log -1 --format=%h -- $(SIMULATED))$$( [ $$changed -gt 0 ] && echo ' with changes')" > $$folder/origin.txt; \
 		date -u +%Y-%m-%d >> $$folder/origin.txt; \
 		echo "ran $$bench at $$corner"; \
 	done

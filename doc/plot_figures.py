@@ -16,10 +16,13 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import results  # noqa: E402
-from measure import loop, post, sampling, spectrum, waveform  # noqa: E402
+from measure import loop, post, ron, sampling, spectrum, waveform  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+# the wakeup bench's own settings of measure.post
+WAKEUP = argparse.Namespace(settle=2e-6, final=4e-6, band=10e-3)
 
 
 class FigureError(Exception):
@@ -62,11 +65,11 @@ class Runs:
         day = datetime.datetime.fromtimestamp((folder / "run.sp").stat().st_mtime, datetime.timezone.utc)
         return f"{self.origin}, {day:%Y-%m-%d}"
 
-    def caption(self, bench, folders):
+    def caption(self, bench, folders, condition=""):
         """One line naming the bench, its runs and what was simulated."""
         stamps = sorted({self.stamp(folder) for folder in folders})
         sources = sorted({results.describe(folder) for folder in folders})
-        corners = ", ".join(folder.name for folder in folders)
+        corners = ", ".join(CORNERS) + (f" at {condition}" if condition else "")
         return f"bench {bench} at {corners}; {'; '.join(stamps)}; {'; '.join(sources)}"
 
 
@@ -90,8 +93,7 @@ def ron_figure(runs, figure):
         for side, style in (("p", "-"), ("n", "--")):
             found = post.ron_side(plot, side, 55e-9, 100.0, 5e-3)
             levels, values = np.array(list(found)), np.array(list(found.values()))
-            spread = (values.max() - values.min()) / values.min() * 100
-            label = f"{corner}, side {side}, spread {spread:.1f} %"
+            label = f"{corner}, side {side}, spread {ron.variation_pct(values):.1f} %"
             axes.plot(levels, values, style, marker="o", markersize=3, color=COLOURS[corner], label=label)
     axes.set(xlabel="input level, V", ylabel="Ron, ohm", ylim=(0, None))
     axes.legend(fontsize=7, ncol=2, loc="lower center")
@@ -113,7 +115,7 @@ def noise_figure(runs, figure):
     axes.set(xlabel="frequency, Hz", ylabel="differential output noise, nV/rtHz")
     axes.legend(fontsize=7, title="125 C, 1 kHz to 10 GHz", title_fontsize=7)
     axes.set_title("Output noise density in track mode, an estimate from .noise", fontsize=9)
-    return runs.caption("noise", folders)
+    return runs.caption("noise", folders, "125 C")
 
 
 def wakeup_figure(runs, figure):
@@ -127,12 +129,12 @@ def wakeup_figure(runs, figure):
         vdd = post._supply(plot)
         start = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)[0]
         moments = np.asarray(sampling.end_of_hold(plot.scale, plot["clk"], vdd, after=start))
-        moments = moments[moments <= start + 4e-6]
+        moments = moments[moments <= start + WAKEUP.final]
         common = sampling.at(plot.scale, (plot["outp"] + plot["outn"]) / 2, moments)
-        final = float(np.mean(sampling.last(list(common), 16, "ends of hold before 4 us")))
-        outside = moments[np.abs(common - final) > 10e-3]
-        settled = (outside[-1] - start) * 1e9 if outside.size else 0.0
-        label = f"{corner}, final {final:.3f} V, within 10 mV from {settled:.0f} ns"
+        found = post.wakeup(plot, WAKEUP)
+        final = found["cm_final_v"]
+        label = (f"{corner}, final {final:.3f} V, within 10 mV from {found['settle_ns']:.0f} ns, "
+                 f"{found['cm_error_mv']:.1f} mV after 2 us")
         if ready:
             rises = sampling.crossings(plot.scale, plot["ready"], vdd / 2, rising=True)
             label += f", ready at {(rises[0] - start) * 1e9:.0f} ns" if rises.size else ", ready never rises"
@@ -211,7 +213,7 @@ def main(argv=None):
         try:
             caption = FIGURES[name](runs, figure)
         except (FigureError, results.ResultsError, waveform.WaveformError, sampling.SamplingError,
-                spectrum.SpectrumError, loop.LoopError, OSError) as error:
+                spectrum.SpectrumError, loop.LoopError, ron.RonError, OSError) as error:
             print(f"plot_figures: {name}: {error}", file=sys.stderr)
             plt.close(figure)
             failed = True

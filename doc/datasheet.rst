@@ -1,0 +1,221 @@
+REITH datasheet
+===============
+
+REITH is a differential track-and-hold hard macro on SKY130 for a 10-bit SAR ADC at 40 MS/s. It
+takes a 0.8 Vpp differential input at a 0.45 V common mode, holds it on MIM capacitors and drives
+the SAR's sampling capacitance, 0.5 pF a side, at a 1.2 V output common mode. While clk is high
+the macro tracks, the falling edge of clk samples, and the outputs carry the held value until clk
+rises again. A single en pin powers the macro down, and ready tells the SAR when the outputs have
+settled after en rises.
+
+Each side samples through a bootstrapped nfet_01v8 that sits in its own p-well inside deep n-well.
+While tracking, the p-well follows the input, so the switch sees neither body effect nor a change in
+gate drive, and its on-resistance stays within a few percent over the input range. While holding,
+the p-well is grounded. The bootstrap keeps every device terminal within the supply even though the
+switch gate rises above it. The held value drives a PMOS source follower (pfet_01v8_lvt, body on its
+source). A replica loop on a five-transistor OTA sets the follower current so that the output common
+mode sits at vref.
+
+Block diagram
+-------------
+
+::
+
+                                                   vref (1.2 V)
+                                                     |
+   inp ---+--[reith_sampler: bootstrap switch]-- hold_p --[reith_buffer: PMOS follower]-- outp
+   inn ---+--[reith_sampler: bootstrap switch]-- hold_n --[reith_buffer: PMOS follower]-- outn
+          |          ^ phi1 phi1_b phi2 phi2_b                 ^ vcs
+          |          |                                         |
+          +--> 2 x 50 kOhm -> fast replica --------+--> 5T OTA (against vref)
+                                 held replica -----+
+   clk --+--> [reith_clkgen: non-overlapping phases, gated by run]
+         |
+   en ---+--> [reith_ctrl: en synchroniser, ready counter] --> run, ready
+         +--> [reith_bias: beta multiplier, 10 uA] --> ibias --> reith_buffer
+
+The five blocks are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cell
+     - Contents
+   * - reith_clkgen
+     - clk input gated by run, NAND-pair non-overlap generator, drivers of the track phase (phi1,
+       phi1_b) and the hold phase (phi2, phi2_b); the gap between them is 0.32 to 0.58 ns
+   * - reith_sampler
+     - both bootstrapped switches with bulk switching, the bootstrap capacitors, and the hold
+       capacitors (2 pF MIM a side in eight units, common centroid); drawn in Magic, 133.7 x 105.6 um
+   * - reith_buffer
+     - two PMOS source followers of eight 2/0.35 um units each, their current sources, an output MIM of
+       about 1.2 pF on each output, the held and fast replicas, the OTA and the output pull-downs
+   * - reith_bias
+     - beta multiplier with res_high_po, start-up and power-down
+   * - reith_ctrl
+     - two flops that synchronise en on the falling clk edge into run, and a counter that raises
+       ready; kit standard cells, clocked through the kit's clock gate
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 30 46
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for every block; the deep n-well sits at vdd
+   * - inp, inn
+     - analog in
+     - 0.45 V common mode, 0.8 Vpp differential (0.25 to 0.65 V a side)
+     - tracked while clk is high
+   * - outp, outn
+     - analog out
+     - 1.2 V common mode
+     - held value, each output drives 0.5 pF
+   * - clk
+     - digital in
+     - 40 MHz, 50 % duty
+     - high is track, the falling edge samples
+   * - en
+     - digital in
+     - high is on
+     - low powers the macro down, asynchronous
+   * - ready
+     - digital out
+     - vdd logic
+     - high once the outputs have settled after en rises
+   * - vref
+     - analog in
+     - 1.2 V
+     - output common-mode reference, a gate input only
+
+The benches drive the macro as the receiver will: each input through 100 ohm, clk and en from
+50 ohm drivers with 0.1 ns edges, vref through 1 kOhm, and each output loaded with a 0.5 pF kit MIM.
+A driver of the inputs must settle the hold capacitor through its own resistance and the switch
+(about 36 ohm at tt) within the 12.5 ns of track. With 100 ohm this is about 0.3 ns a time
+constant. Between inp and inn the macro also puts two 50 kOhm resistors in series, which take the
+input common mode for the replica.
+
+Timing
+------
+
+The SAR reads the outputs at the end of hold, just before clk rises. The held value appears at the
+outputs through the follower, whose lag on a full-scale step near Nyquist mostly recovers during
+hold, so the figures in the table are all taken at that moment. The gain from input to output is
+about 0.87 at tt (0.84 to 0.89 over the corners), and the effective sampling instant lies 1.2 to
+2.8 ns after the falling clk edge, from the line fit of the function bench (1.76 ns at tt).
+
+::
+
+   clk   ___/~~~~~~\______/~~~~~~\______/~~~~~~\______
+            track   hold    track   hold    track
+                    ^ sample        ^ sample
+                                    read outputs ^ (end of hold)
+
+en is asynchronous. Two flops in reith_ctrl synchronise it on the falling edge of clk into run,
+which starts the clock driver, so sampling starts at the second falling edge after en rises. ready
+rises a fixed count of falling edges later, 31 (775 ns at 40 MHz), which is twice the slowest
+settling of the output common mode to 10 mV over the corners (378 ns at slow_cold). ready therefore
+arrives about 0.8 us after en, inside the 1 us that the design holds at every corner. When en falls,
+run and ready fall at once, whether or not clk is running, because both flops and the counter are
+cleared asynchronously while en is low. They are released by the clock after en rises again.
+
+::
+
+   clk   _/~\_/~\_/~\_/~\_/~\_ ... _/~\_/~\_/~\_
+   en    ___/~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~~~~\______
+   run   _______/~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~~~~\______
+   ready _______________________ ... ___/~~~~~~~~~~~~~~~\______
+                <-- 2 falling edges --><-- 31 falling edges -->
+
+The controller's rows (``ctrl_bench``, ``ctrl_reset``, ``ctrl_routed`` and the two slack rows) are
+open in the table below. Until reith_ctrl is placed, reith_top ties run to en and has no ready, and
+en must then move only while clk is low.
+
+Supply and power-down
+---------------------
+
+The macro runs from one supply of 1.62 to 1.98 V over -40 to 125 C. At tt it takes 1.87 mW at
+40 MS/s into the stated load, most of it in the two followers.
+
+With en low the bias is off, the OTA's tail is off, the current-source gates are pulled to vdd and
+small NMOS devices pull both outputs to vss. The clock driver's first gate is a NAND with run, so
+nothing inside the macro follows clk in power-down. The supply current with en low at 125 C is
+0.70 uA at tt and 0.10 uA at slow_cold (process and supply of the corner), but 6.7 uA at fast_hot.
+That misses the 2 uA stretch goal, and most of it is leakage of the clock driver's wide devices.
+
+After en rises, the bias current is within 5 % of its final value in 70 to 193 ns, and the output
+common mode is within 10 mV of its final value from 153 ns (fast_hot) to 378 ns (slow_cold) on. The
+settled common mode sits 7 to 10 mV below vref, because the loop sees about half of the
+common-mode pedestal.
+
+Electrical characteristics
+--------------------------
+
+Every row of both sign-off configurations is listed with its limit and its figure at each corner.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
+fast_hot (ff, 1.98 V, 125 C, low resistors and capacitors). The noise and power-down rows run at
+125 C with each corner's process and supply, and ``sfdr_fast_low_supply`` runs at fast_hot with
+1.62 V. A row limited to one corner shows no figure at the others.
+
+The source column tells what was simulated. Every whole-circuit row runs on the sampler as Magic
+extracted it from the drawn layout (capacitance only), with the clock driver, buffer and bias as
+schematics with the kit's models, junction areas and estimated wire loads. The loop-gain and
+start-up rows run on the buffer and bias alone. ``sampler_ron_flatness`` runs on the extracted
+sampler alone with the schematic clock driver. Rows whose bench does not exist yet show as open,
+with no figure. A stretch row is a goal and gates nothing. Noise is an estimate from .noise,
+because ngspice has no periodic noise analysis.
+
+.. include:: electrical_table.rst
+
+Curves
+------
+
+The figures are drawn by ``doc/plot_figures.py`` (``make figures``) from single runs of one bench at
+one corner each, and the layout by ``doc/plot_layout.py`` from the built GDS. The line at the foot
+of each figure names the bench, the corners, the commit and the date of its runs and what was
+simulated.
+
+.. figure:: figures/spectrum.png
+
+   Spectrum of 64 held values of the 19.375 MHz, 0.8 Vpp differential tone at 40 MS/s. Runs of the
+   sfdr bench at tt, slow_cold and fast_hot, commit 2c8eb70, 2026-12-24, extracted sampler with the
+   clock driver, buffer and bias as schematics.
+
+.. figure:: figures/ron.png
+
+   On-resistance of the switch against the input level at the end of track, both sides. Runs of the
+   ron bench at tt, slow_cold and fast_hot, commit 2c8eb70, 2026-12-24, extracted sampler with the
+   clock driver, buffer and bias as schematics.
+
+.. figure:: figures/noise.png
+
+   Differential output noise density in track mode at 125 C, from .noise. Runs of the noise bench
+   at tt, slow_cold and fast_hot with the temperature set to 125 C, commit 2c8eb70, 2026-12-24,
+   extracted sampler with the clock driver, buffer and bias as schematics.
+
+.. figure:: figures/wakeup.png
+
+   Output common mode at the end of each hold after en rises from power-down, with the Nyquist tone
+   at the inputs. Runs of the wakeup bench at tt, slow_cold and fast_hot, commit 2c8eb70,
+   2026-12-24, extracted sampler with the clock driver, buffer and bias as schematics. The bench
+   has no controller yet, so ready is not drawn.
+
+.. figure:: figures/cmloop.png
+
+   Loop gain of the replica common-mode loop. Runs of the cmloop bench at tt, slow_cold and
+   fast_hot, commit 2c8eb70, 2026-12-24, buffer and bias as schematics.
+
+.. figure:: figures/reith_sampler.png
+
+   The drawn sampler, 133.7 x 105.6 um, from ``layout/reith_sampler.tcl`` at commit 2c8eb70. The
+   two sides are mirrored about the centre line, and the sixteen hold units form a 4 x 4 common
+   centroid array inside a ring of dummies.
