@@ -21,18 +21,19 @@ Block diagram
 
 ::
 
-                                                   vref (1.2 V)
-                                                     |
+   clk ----> [reith_clkgen: non-overlapping phases, gated by run]
+                     | phi1 phi1_b phi2 phi2_b
+                     v
    inp ---+--[reith_sampler: bootstrap switch]-- hold_p --[reith_buffer: PMOS follower]-- outp
    inn ---+--[reith_sampler: bootstrap switch]-- hold_n --[reith_buffer: PMOS follower]-- outn
-          |          ^ phi1 phi1_b phi2 phi2_b                 ^ vcs
-          |          |                                         |
-          +--> 2 x 50 kOhm -> fast replica --------+--> 5T OTA (against vref)
-                                 held replica -----+
-   clk --+--> [reith_clkgen: non-overlapping phases, gated by run]
-         |
-   en ---+--> [reith_ctrl: en synchroniser, ready counter] --> run, ready
-         +--> [reith_bias: beta multiplier, 10 uA] --> ibias --> reith_buffer
+          |                                                            ^ vcs
+          |                                                            |
+          +--> 2 x 50 kOhm --> fast replica ---------+--> 5T OTA ------+
+               held replica (on hold_p, hold_n) -----+      ^ vref (1.2 V)
+
+   en ---+--> [reith_ctrl: en synchroniser on clk, ready counter] --> run (to reith_clkgen), ready
+         +--> [reith_bias: beta multiplier] -- ibias, 10 uA --> reith_buffer
+         +--> reith_buffer (power-down)
 
 The five blocks are:
 
@@ -109,7 +110,7 @@ Timing
 
 The SAR reads the outputs at the end of hold, just before clk rises. The held value appears at the
 outputs through the follower, whose lag on a full-scale step near Nyquist mostly recovers during
-hold, so the figures in the table are all taken at that moment. The gain from input to output is
+hold, so the held-value rows (gain, held error, SFDR, pedestal) are read at that moment. The gain from input to output is
 about 0.87 at tt (0.84 to 0.89 over the corners), and the effective sampling instant lies 1.2 to
 2.8 ns after the falling clk edge, from the line fit of the function bench (1.76 ns at tt).
 
