@@ -177,6 +177,17 @@ because ngspice has no periodic noise analysis.
 
 .. include:: electrical_table.rst
 
+The rows that are not met yet are these:
+
+- ``held_error`` reads 3.17 mV at slow_cold against 2 mV. The residual is spread over every bin
+  rather than being a static curvature, and at tt the figure fell from 2.14 to 1.07 mV as the
+  simulator's tolerance was tightened, so part of it is numerical. The cause is not found yet.
+- ``overstress_target`` is the project's own margin of 50 mV. The worst device keeps 17.8 mV at tt
+  (the fast replica's source as vcs slews at enable). The specification's own overstress row, at
+  0 mV, is met.
+- ``powerdown_stretch`` misses its 2 uA at fast_hot, as described above. It is a stretch goal.
+- ``model_sfdr`` and the five controller rows have no bench yet.
+
 Curves
 ------
 

@@ -122,9 +122,11 @@ def wakeup_figure(runs, figure):
     folders = [runs.find("wakeup", corner) for corner in CORNERS]
     plots = [transient(folder, "wakeup") for folder in folders]
     ready = all("ready" in plot for plot in plots)
-    ratios = [3, 2, 1] if ready else [3, 2]
+    ratios = [3, 1, 2] if ready else [3, 2]
+    if ready:
+        figure.set_size_inches(6.4, 5.6)
     panels = figure.subplots(len(ratios), 1, gridspec_kw={"height_ratios": ratios})
-    common_axes, error_axes = panels[:2]
+    common_axes, error_axes = panels[0], panels[-1]
     for corner, plot in zip(CORNERS, plots):
         vdd = post._supply(plot)
         start = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)[0]
@@ -138,20 +140,19 @@ def wakeup_figure(runs, figure):
         if ready:
             rises = sampling.crossings(plot.scale, plot["ready"], vdd / 2, rising=True)
             label += f", ready at {(rises[0] - start) * 1e9:.0f} ns" if rises.size else ", ready never rises"
-            panels[2].plot((plot.scale - start) * 1e6, plot["ready"] / vdd, color=COLOURS[corner])
+            panels[1].plot((plot.scale - start) * 1e6, plot["ready"] / vdd, color=COLOURS[corner])
         after = (moments - start) * 1e6
         common_axes.plot(after, common, linewidth=0.9, color=COLOURS[corner], label=label)
         error_axes.plot(after, (common - final) * 1e3, linewidth=0.9, color=COLOURS[corner])
-    common_axes.set(xlim=(-0.05, 1.0), ylabel="common mode, V", xlabel="time after en rises, us")
+    common_axes.set(xlim=(-0.05, 1.0), ylabel="common mode, V")
     common_axes.legend(fontsize=6.5)
     common_axes.set_title("Wake-up with the Nyquist tone, output common mode at the end of each hold", fontsize=9)
+    if ready:
+        panels[1].set(xlim=(-0.05, 1.0), ylabel="ready / vdd")
+    panels[-2].set(xlabel="time after en rises, us")
     error_axes.axhspan(-10, 10, color="grey", alpha=0.15, linewidth=0)
     error_axes.axvline(2.0, color="grey", linewidth=0.6)
-    error_axes.set(xlim=(-0.05, 4.05), ylim=(-15, 15), ylabel="from final, mV")
-    if ready:
-        panels[2].set(xlim=(-0.05, 4.05), xlabel="time after en rises, us", ylabel="ready / vdd")
-    else:
-        error_axes.set(xlabel="time after en rises, us")
+    error_axes.set(xlim=(-0.05, 4.05), ylim=(-15, 15), xlabel="time after en rises, us", ylabel="from final, mV")
     return runs.caption("wakeup", folders)
 
 
