@@ -79,7 +79,7 @@ Ports
      - tracked while clk is high
    * - outp, outn
      - analog out
-     - 1.2 V common mode
+     - 1.2 V common mode, about 0.69 Vpp differential at full scale (tt)
      - held value, each output drives 0.5 pF
    * - clk
      - digital in
@@ -110,9 +110,10 @@ Timing
 
 The SAR reads the outputs at the end of hold, just before clk rises. The held value appears at the
 outputs through the follower, whose lag on a full-scale step near Nyquist mostly recovers during
-hold, so the held-value rows (gain, held error, SFDR, pedestal) are read at that moment. The gain from input to output is
-about 0.87 at tt (0.84 to 0.89 over the corners), and the effective sampling instant lies 1.2 to
-2.8 ns after the falling clk edge, from the line fit of the function bench (1.76 ns at tt).
+hold, so the held-value rows (gain, held error, SFDR, pedestal) are read at that moment. In the
+function bench of the run that the table below comes from, the gain from input to output is 0.866
+at tt, 0.894 at slow_cold and 0.843 at fast_hot, and the line fit puts the effective sampling
+instant 1.76 ns after the falling clk edge at tt (2.79 ns at slow_cold, 1.17 ns at fast_hot).
 
 ::
 
@@ -154,9 +155,9 @@ nothing inside the macro follows clk in power-down. The supply current with en l
 That misses the 2 uA stretch goal, and most of it is leakage of the clock driver's wide devices.
 
 After en rises, the bias current is within 5 % of its final value in 70 to 193 ns, and the output
-common mode is within 10 mV of its final value from 153 ns (fast_hot) to 378 ns (slow_cold) on. The
-settled common mode sits 7 to 10 mV below vref, because the loop sees about half of the
-common-mode pedestal.
+common mode is within 10 mV of its final value from 153 ns (fast_hot) to 378 ns (slow_cold) on, as
+the wake-up figure below shows. The settled common mode sits 7 to 10 mV below vref, because the
+loop sees about half of the common-mode pedestal.
 
 Electrical characteristics
 --------------------------
