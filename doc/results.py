@@ -124,6 +124,8 @@ ABOUT = {
     "ctrl_slack_fast": "controller slack at the flow's fast corner, 5 % derate",
 }
 
+COMMAND_SOURCES = {"model": "model", "ctrl_sim": "controller RTL in Icarus", "ctrl_flow": "controller through the stock flow"}
+
 BLOCK_NAMES = {"reith_sampler": "sampler", "reith_clkgen": "clock driver", "reith_buffer": "buffer", "reith_bias": "bias",
                "reith_ctrl": "controller"}
 
@@ -140,7 +142,7 @@ def describe(run):
 def run_source(folder, bench, entry):
     """Model, or which blocks were extracted and which schematic, in the first run of a bench."""
     if "command" in entry:
-        return "model" if bench == "model" else "command"
+        return COMMAND_SOURCES.get(bench, "command")
     runs = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
     if not runs:
         raise ResultsError(f"{folder}: the bench {bench} has no run folder")
