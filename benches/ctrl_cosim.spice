@@ -19,7 +19,11 @@ alogic [clk_logic en_logic] [run_logic ready_logic] ctrl_gates
 
 * 0.1 ns edges, where the bridges' default is 1 ns
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
-aleave [run_logic ready_logic] [run_gate ready_gate] ctrl_out
+aleave [run_logic ready_logic] [run_drive ready_drive] ctrl_out
+* The bridge is an ideal source, which stopped the stress deck's transient with "timestep too small"
+* at run's first edge; 50 ohm, as the benches' logic drivers, gives it a source impedance.
+rrun run_drive run_gate 50
+rready ready_drive ready_gate 50
 
 * run and ready leave through kit buffers at transistor level, so the clock driver sees a real gate
 xrunbuf run_gate vss vss vdd vdd run sky130_fd_sc_hd__buf_2

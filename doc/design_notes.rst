@@ -294,6 +294,54 @@ Start-up cannot be shown by an operating point
    with a nodeset at the zero state, yet stays off in a transient from power-down. Start-up is
    therefore shown by the transient from the all-off state (the startup bench), never by .op.
 
+Controller in the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+XSPICE tightened the truncation tolerance
+   With the Icarus view in place, ngspice lowers trtol from 7 to 1 wherever an A device is present
+   ("Reducing trtol to 1 for xspice 'A' devices"). The wakeup deck at tt then took 111,427 time
+   points and 7 minutes against 71,847 points before. The Icarus view sets ``.option xtrtol=7``,
+   so the analog part keeps the tolerance with which every row was measured. The wakeup deck at
+   slow_cold then took 4 minutes.
+
+Icarus cannot be restarted within one ngspice run
+   A deck that runs a transient and then an operating point loses the logic in the second
+   analysis. ngspice warns "mismatched XSPICE/co-simulator input counts: 2/0" and the bridges
+   give 0, so run falls. A deck that holds the Icarus view therefore runs exactly one analysis.
+   A missing .vvp file gives plain ngspice only a warning ("Unable to open input file"), while
+   signoff stops such a run ("sim_args: there is no file"). The wakeup measurement also fails
+   unless run and ready each rise exactly once.
+
+Ideal bridge stopped the stress transient
+   The stress deck at tt stopped at 45.55 ns, on run's first edge, with "timestep too small" at
+   the source of the bias's kick-sense device, with trtol 1 or 7 alike. The output bridge is an
+   ideal source, as the benches' first logic drivers were. 50 ohm in series, as the benches'
+   logic drivers have, lets the deck through.
+
+run dipped below ground at its rising edge
+   With nothing on run but the clock driver's input, the kit buffer's output fell to -94 mV as its
+   first stage switched, and its output PMOS set the overstress margin at 6.4 mV in the first
+   60 ns of the stress deck at tt. reith_top had left out the wire from the controller to the clock
+   driver. It now carries 10 fF (about 80 um of metal 2), and the margin in that window rose to
+   23.3 mV, set by the same buffer's first-stage node, which the 0.1 ns input edge lifts 77 mV above
+   vdd.
+
+Operating point cannot decide the controller's state
+   The noise deck runs a transient, then an operating point and .noise, so it first held the
+   controller as the kit's extracted cells. With clk standing still the flops hold either state,
+   and the operating point fell into a different one from run to run. Gmin and source stepping
+   failed, the transient operating point left run low, and the same deck read 66.4, 141.2 or
+   164.5 uV at fast_hot, with no change but a print line or the .spiceinit. With a nodeset on
+   every flop output the first operating point landed with run high, yet the figure read 164.5 uV,
+   so the operating point that .noise solves again was not the same one. The noise deck now holds a settled-state view of the controller (run and
+   ready follow en through the same kit buffers as the Icarus view), the state that every wake-up
+   ends in, and reads 141.2 uV at fast_hot as before.
+
+Controller leakage in power-down
+   With the controller's extracted cells in the powerdown deck, the supply current at fast_hot and
+   125 C rose from 6.74 to 8.00 uA. The clock gate keeps the flops still, so the 1.26 uA is the
+   cells' leakage. The stretch row was already missed.
+
 Benches
 ~~~~~~~
 

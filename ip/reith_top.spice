@@ -35,6 +35,8 @@ xddnw_n vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=138.0 perim=47.
 * 150 um first estimated from the capacitors less the part now drawn and extracted in the sampler
 cwire_hold_p hold_p vss 16f
 cwire_hold_n hold_n vss 16f
+* run: about 80 um of metal 2 from the controller to the clock driver
+cwire_run run vss 10f
 * phase lines: about 250 um of metal 2 from the driver to both sides of the sampler
 cwire_phi1 phi1 vss 30f
 cwire_phi1_b phi1_b vss 30f
