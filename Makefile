@@ -55,3 +55,32 @@ crossings: venv layout
 			> build/crossings/$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) doc/crossings.py build/crossings $(CROSSING_BENCHES) > doc/crossings.rst
+
+# Controller. ctrl writes the gate-level Verilog view of ip/reith_ctrl.spice and compiles it for
+# the decks' d_cosim; ctrl-netlist runs the flow again and types its netlist out into ip/.
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_NETLIST := build/flow/results/sky130hd/reith_ctrl/base/6_final.v
+
+.PHONY: ctrl ctrl-netlist ctrl-sim ctrl-flow
+
+ctrl: build/ctrl/reith_ctrl.vvp
+
+build/ctrl/reith_ctrl.v: ip/reith_ctrl.spice flow/ctrl_netlist.py | venv
+	mkdir -p build/ctrl
+	$(PYTHON) flow/ctrl_netlist.py verilog ip/reith_ctrl.spice > $@.part
+	mv $@.part $@
+
+build/ctrl/reith_ctrl.vvp: build/ctrl/reith_ctrl.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s reith_ctrl -o $@ $< \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+ctrl-netlist: venv
+	flow/run.sh
+	$(PYTHON) flow/ctrl_netlist.py spice $(FLOW_NETLIST) > build/flow/reith_ctrl.spice
+	cp build/flow/reith_ctrl.spice ip/reith_ctrl.spice
+
+ctrl-sim: venv
+	tests/ctrl/ctrl_sim.sh
+
+ctrl-flow: venv
+	$(PYTHON) flow/ctrl_flow.py

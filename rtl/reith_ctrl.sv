@@ -1,7 +1,8 @@
 // Wake-up controller of the track-and-hold. en is synchronised by two flops on the falling clock
 // edge into run, which lets the clock driver run, and a counter then raises ready COUNT falling
 // edges later and holds it. While en is low every flop is cleared asynchronously, so run and ready
-// drop at once even when the clock is stopped, and the clock gate keeps the flops' clocks still.
+// drop at once even when the clock is stopped. The flops leave reset while clk is high, and the
+// clock gate keeps their clocks still in power-down.
 
 module reith_ctrl #(
     parameter int COUNT = 31
@@ -26,12 +27,26 @@ module reith_ctrl #(
         .GCLK(gated_clk)
     );
 
+    // reset release
+    // The clock gate's latch has no reset, so after power-up with clk held low its state, and so
+    // the flops' clock level, is unknown until clk has been high. The flops are therefore released
+    // only while clk is high with en high, when the gated clock is low.
+    wire release_gate = clk & en;
+    wire released;
+
+    sky130_fd_sc_hd__dlrtp_1 release_latch (
+        .D      (1'b1),
+        .GATE   (release_gate),
+        .RESET_B(en),
+        .Q      (released)
+    );
+
     // en synchroniser
     logic meta;
     logic run_q;
 
-    always_ff @(posedge gated_clk or negedge en)
-        if (!en) begin
+    always_ff @(posedge gated_clk or negedge released)
+        if (!released) begin
             meta  <= 1'b0;
             run_q <= 1'b0;
         end else begin
@@ -43,8 +58,8 @@ module reith_ctrl #(
     logic [WIDTH-1:0] count;
     logic             ready_q;
 
-    always_ff @(posedge gated_clk or negedge en)
-        if (!en) begin
+    always_ff @(posedge gated_clk or negedge released)
+        if (!released) begin
             count   <= '0;
             ready_q <= 1'b0;
         end else if (run_q && !ready_q) begin

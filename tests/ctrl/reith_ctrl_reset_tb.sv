@@ -3,13 +3,10 @@
 
 module reith_ctrl_reset_tb;
 
-    parameter int COUNT = 31;
-
     localparam realtime PERIOD = 25.0;
 
-    // the supply and en settle in the first nanosecond, and a kit flop clears one unit delay later
-    localparam realtime POWER_UP = 1.0;
-    localparam realtime SETTLE = 3.0;
+    // ready is due within 1 us of en, so every copy is awake after this
+    localparam realtime AWAKE = 1200.0;
 
     // Three copies power up together: clock running, clock held low and clock held high. The held
     // clocks start later, so each copy leaves reset with its clock gate in another state.
@@ -33,7 +30,9 @@ module reith_ctrl_reset_tb;
     int checks = 0;
 
     always #0.5
-        if ($realtime >= SETTLE) begin
+        // The supply and en settle in the first nanosecond. The clear then passes the release latch
+        // and a flop, a unit delay each.
+        if ($realtime >= 3.5) begin
             logic [5:0] seen;
 
             seen = {run, ready};
@@ -46,20 +45,20 @@ module reith_ctrl_reset_tb;
         end
 
     initial begin
-        #(POWER_UP) en = 1'b0;
+        #1 en = 1'b0;
         #(4 * PERIOD);
 
         // en raised with two clocks still held
         en = 1'b1;
         #(3 * PERIOD);
         clock_on = 3'b111;
-        #((COUNT + 6) * PERIOD);
+        #(AWAKE);
 
         // reset again and wake up again
         en = 1'b0;
         #(3 * PERIOD + 4.0);
         en = 1'b1;
-        #((COUNT + 6) * PERIOD);
+        #(AWAKE);
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -149,6 +149,16 @@ module reith_ctrl_tb;
         clock_on = 1'b1;
     endtask
 
+    task automatic restart_while_stopped(logic level);
+        stop_clock(level);
+        #40 en = 1'b0;
+        #100 en = 1'b1;
+        #100;
+        start_clock();
+        wait_ready();
+        cycles(2);
+    endtask
+
     initial begin
         realtime offsets[$];
         static realtime pulse_phase[5] = '{20.0, 22.0, 24.0, 3.0, 12.5};
@@ -207,25 +217,11 @@ module reith_ctrl_tb;
         wait_ready();
         cycles(2);
 
-        // clk stopped high, en dropped and raised
+        // clk stopped high and low, en dropped and raised
         scenario = "clk stopped high";
-        stop_clock(1'b1);
-        #40 en = 1'b0;
-        #100 en = 1'b1;
-        #100;
-        start_clock();
-        wait_ready();
-        cycles(2);
-
-        // clk stopped low, en dropped and raised
+        restart_while_stopped(1'b1);
         scenario = "clk stopped low";
-        stop_clock(1'b0);
-        #40 en = 1'b0;
-        #100 en = 1'b1;
-        #100;
-        start_clock();
-        wait_ready();
-        cycles(2);
+        restart_while_stopped(1'b0);
 
         // clk stopped while counting, en pulsed
         scenario = "clk stopped while counting";

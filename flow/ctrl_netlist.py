@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""Types the flow's gate netlist of reith_ctrl out as SPICE, and that SPICE back out as gate Verilog.
+
+    ctrl_netlist.py spice FINAL_V     writes the subcircuit for ip/reith_ctrl.spice
+    ctrl_netlist.py verilog SPICE     writes the gate-level Verilog view of it
+
+Both print to standard output and exit non-zero on anything they cannot read.
+"""
+
+import argparse
+import hashlib
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+PORTS = {"clk": "input", "en": "input", "run": "output", "ready": "output"}
+SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+KIT = "sky130_fd_sc_hd__"
+ROOT = Path(__file__).resolve().parent.parent
+FLOW_INPUTS = [
+    "rtl/reith_ctrl.sv",
+    "flow/config.mk",
+    "flow/reith_ctrl.sdc",
+    "flow/pre_cts.tcl",
+    "flow/corners.tcl",
+]
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_spice():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise NetlistError("PDK_ROOT is not set")
+    return Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_pins():
+    """Pin order of every kit subcircuit."""
+    pins = {}
+    for line in kit_spice().read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            pins[words[1]] = words[2:]
+    if not pins:
+        raise NetlistError(f"no subcircuits in {kit_spice()}")
+    return pins
+
+
+def plain(name):
+    """A name that SPICE and Verilog both take as it is."""
+    name = name.strip()
+    if re.match(r"\d+'|[{]", name):
+        raise NetlistError(f"constant or concatenation {name} in the flow netlist")
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
+
+
+# flow netlist to SPICE
+
+def read_flow_verilog(text):
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    header = re.search(r"\bmodule\s+reith_ctrl\s*\(([^)]*)\)\s*;(.*?)\bendmodule", text, re.S)
+    if not header:
+        raise NetlistError("no module reith_ctrl in the flow netlist")
+    ports = [plain(p) for p in header.group(1).split(",")]
+    if sorted(ports) != sorted(PORTS):
+        raise NetlistError(f"flow netlist ports {ports}, expected {list(PORTS)}")
+
+    cells = []
+    renamed = {}
+    for statement in header.group(2).split(";"):
+        statement = statement.strip()
+        if not statement or re.match(r"(input|output|wire|inout)\b", statement):
+            continue
+        match = re.match(r"(\S+)\s+(\\\S+\s|\S+)\s*\((.*)\)$", statement, re.S)
+        if not match or not match.group(1).startswith(KIT):
+            raise NetlistError(f"unread statement in the flow netlist: {statement[:80]}")
+        connections = {}
+        for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", match.group(3)):
+            if net:
+                connections[pin] = plain(net)
+                if renamed.setdefault(connections[pin], net.strip()) != net.strip():
+                    raise NetlistError(f"nets {net.strip()} and {renamed[connections[pin]]} meet")
+        cells.append((match.group(1), plain(match.group(2)), connections))
+    if not cells:
+        raise NetlistError("the flow netlist has no cells")
+    return cells
+
+
+def inputs_digest():
+    digest = hashlib.sha256()
+    for name in FLOW_INPUTS:
+        digest.update((ROOT / name).read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def tool_versions():
+    versions = []
+    for command in (["openroad", "-version"], ["yosys", "-V"]):
+        result = subprocess.run(command, capture_output=True, text=True, check=False)
+        if result.returncode != 0 or not result.stdout.strip():
+            raise NetlistError(f"{command[0]} gives no version")
+        versions.append(f"{command[0]} {result.stdout.split()[-1] if command[0] == 'openroad' else result.stdout.split()[1]}")
+    return ", ".join(versions)
+
+
+def write_spice(final_v):
+    pins = kit_pins()
+    cells = read_flow_verilog(Path(final_v).read_text())
+    names = set()
+    lines = []
+    for cell, instance, connections in sorted(cells, key=lambda item: item[1]):
+        if cell not in pins:
+            raise NetlistError(f"{cell} is not in the kit's SPICE")
+        if instance in names:
+            raise NetlistError(f"two instances named {instance}")
+        names.add(instance)
+        unknown = set(connections) - set(pins[cell])
+        if unknown:
+            raise NetlistError(f"{instance}: pins {sorted(unknown)} are not on {cell}")
+        nodes = []
+        for pin in pins[cell]:
+            if pin in SUPPLY:
+                nodes.append(SUPPLY[pin])
+            elif connections.get(pin):
+                nodes.append(connections[pin])
+            else:
+                nodes.append(f"open_{instance}_{pin}")
+        lines.append(f"X{instance} {' '.join(nodes)} {cell}")
+
+    out = [
+        "* reith_ctrl, the controller's gate netlist from the stock OpenROAD flow",
+        "* Generated by flow/ctrl_netlist.py from 6_final.v of flow/run.sh; do not edit.",
+        f"* Flow run: flow/run.sh on {tool_versions()}, sky130hd.",
+        f"* Flow inputs sha256 {inputs_digest()} ({', '.join(FLOW_INPUTS)}).",
+        "* Fill and tap cells, which hold no devices, are not in the flow's netlist and are left out.",
+        "* Each cell's VPWR and VPB are on vdd, its VGND and VNB on vss.",
+        "",
+        ".subckt reith_ctrl vdd vss clk en run ready",
+        *lines,
+        ".ends",
+    ]
+    return "\n".join(out) + "\n"
+
+
+# SPICE to gate Verilog
+
+def write_verilog(spice):
+    pins = kit_pins()
+    subckt = None
+    instances = []
+    for line in Path(spice).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            subckt = words[1:]
+        elif words[0].lower() == ".ends":
+            break
+        elif subckt and words[0][0] in "Xx":
+            instances.append(words)
+        else:
+            raise NetlistError(f"unread line in {spice}: {line[:80]}")
+    if subckt != ["reith_ctrl", "vdd", "vss", *PORTS]:
+        raise NetlistError(f"{spice} does not hold .subckt reith_ctrl vdd vss {' '.join(PORTS)}")
+    if not instances:
+        raise NetlistError(f"{spice} has no cells")
+
+    nets = set()
+    body = []
+    for words in instances:
+        name, nodes, cell = words[0][1:], words[1:-1], words[-1]
+        if cell not in pins or len(pins[cell]) != len(nodes):
+            raise NetlistError(f"{words[0]}: {len(nodes)} nodes do not fit {cell}")
+        connections = []
+        for pin, node in zip(pins[cell], nodes):
+            if pin in SUPPLY:
+                if node != SUPPLY[pin]:
+                    raise NetlistError(f"{words[0]}: {pin} is on {node}, not {SUPPLY[pin]}")
+            elif not node.startswith(f"open_{name}_"):
+                connections.append(f".{pin}({node})")
+                nets.add(node)
+        body.append(f"    {cell} {name} ({', '.join(connections)});")
+
+    out = [
+        f"// Generated by flow/ctrl_netlist.py from {spice}; do not edit.",
+        "`timescale 1ns / 1ps",
+        "",
+        f"module reith_ctrl ({', '.join(PORTS)});",
+        *(f"    {direction} {port};" for port, direction in PORTS.items()),
+        *(f"    wire {net};" for net in sorted(nets - set(PORTS))),
+        "",
+        *body,
+        "endmodule",
+    ]
+    return "\n".join(out) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("view", choices=["spice", "verilog"])
+    parser.add_argument("source")
+    args = parser.parse_args()
+    try:
+        if args.view == "spice":
+            text = write_spice(args.source)
+        else:
+            text = write_verilog(args.source)
+    except (NetlistError, OSError) as error:
+        print(f"ctrl_netlist: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
