@@ -22,7 +22,7 @@ class ReportError(Exception):
 
 def read(path):
     if not path.is_file():
-        raise ReportError(f"missing report {path.relative_to(ROOT)}")
+        raise ReportError(f"missing report {path.name}")
     return path.read_text()
 
 

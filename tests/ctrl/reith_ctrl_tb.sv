@@ -109,6 +109,16 @@ module reith_ctrl_tb;
         end
     end
 
+    // no clock edge reaches the flops in power-down
+    realtime en_fall = 0.0;
+
+    always @(negedge en)
+        en_fall = $realtime;
+
+    always @(posedge dut.gated_clk)
+        if (en === 1'b0 && $realtime - en_fall > WINDOW)
+            report("gated clock toggles in power-down");
+
     // wake-up time, with the clock running
     bit timed = 1'b0;
 
@@ -158,6 +168,14 @@ module reith_ctrl_tb;
         wait_ready();
         cycles(2);
     endtask
+
+    // a bench that hangs fails
+    initial begin
+        #(200 * 1000.0);
+        report("time-out");
+        $display("failures = %0d", failures);
+        $finish;
+    end
 
     initial begin
         realtime offsets[$];
