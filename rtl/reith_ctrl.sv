@@ -17,8 +17,9 @@ module reith_ctrl #(
 
     // clock gate on the inverted clock
     // The gate's latch is open while clk is high and its output rises as clk falls, so the flops
-    // below act on the falling edge of clk and see no edge at all while en is low.
-    wire clk_n = ~clk;
+    // below act on the falling edge of clk. en also holds the inverted clock high, so that in
+    // power-down only this NAND's clk input toggles, not the gate's own clock stage.
+    wire clk_n = ~(clk & en);
     wire gated_clk;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
@@ -28,15 +29,14 @@ module reith_ctrl #(
     );
 
     // reset release
-    // The clock gate's latch has no reset, so after power-up with clk held low its state, and so
-    // the flops' clock level, is unknown until clk has been high. The flops are therefore released
-    // only while clk is high with en high, when the gated clock is low.
-    wire release_gate = clk & en;
+    // The clock gate's latch has no reset, so after power-up its state, and so the flops' clock
+    // level, is unknown until clk has been high with en high. The flops are therefore released
+    // only then, when the gated clock is low.
     wire released;
 
-    sky130_fd_sc_hd__dlrtp_1 release_latch (
+    sky130_fd_sc_hd__dlrtn_1 release_latch (
         .D      (1'b1),
-        .GATE   (release_gate),
+        .GATE_N (clk_n),
         .RESET_B(en),
         .Q      (released)
     );
