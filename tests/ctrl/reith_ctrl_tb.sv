@@ -92,20 +92,18 @@ module reith_ctrl_tb;
             shifted = expected(edges + alternative);
             checks++;
 
+            // the first check at which the two outcomes differ decides which one the design took
             if ($isunknown(seen))
                 report("unknown output");
-            else if (alternative == 0 || choice == 0 || plain == shifted) begin
-                if (choice == 1 ? seen !== shifted : seen !== plain)
-                    report("mismatch");
-            end else if (choice == 1) begin
-                if (seen !== shifted)
-                    report("mismatch");
-            end else if (seen === plain)
-                choice = 0;
-            else if (seen === shifted)
-                choice = 1;
-            else
-                report("mismatch at an uncertain edge");
+            else if (alternative != 0 && choice < 0 && plain !== shifted) begin
+                if (seen === plain)
+                    choice = 0;
+                else if (seen === shifted)
+                    choice = 1;
+                else
+                    report("mismatch at an uncertain edge");
+            end else if (seen !== (choice == 1 ? shifted : plain))
+                report("mismatch");
         end
     end
 
