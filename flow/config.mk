@@ -21,6 +21,7 @@ export DIE_AREA = 0 0 45 45
 export CORE_AREA = 5 5 40 40
 export PLACE_DENSITY = 0.4
 
-export NUM_CORES = 2
-
+# clock tree on the gated clock only
 export PRE_CTS_TCL = $(REITH_ROOT)/flow/pre_cts.tcl
+
+export NUM_CORES = 2

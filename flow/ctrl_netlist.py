@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Types the flow's gate netlist of reith_ctrl out as SPICE, and that SPICE back out as gate Verilog.
-
-    ctrl_netlist.py spice FINAL_V     writes the subcircuit for ip/reith_ctrl.spice
-    ctrl_netlist.py verilog SPICE     writes the gate-level Verilog view of it
-
-Both print to standard output and exit non-zero on anything they cannot read.
-"""
+"""Types the flow's gate netlist of reith_ctrl out as SPICE, and that SPICE back out as gate Verilog."""
 
 import argparse
 import hashlib
@@ -201,9 +195,9 @@ def write_verilog(spice):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("view", choices=["spice", "verilog"])
-    parser.add_argument("source")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("view", choices=["spice", "verilog"], help="the view written to standard output")
+    parser.add_argument("source", help="the flow's 6_final.v for spice, ip/reith_ctrl.spice for verilog")
     args = parser.parse_args()
     try:
         if args.view == "spice":
