@@ -26,7 +26,7 @@ $(VENV)/installed: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: venv layout
+signoff: venv layout ctrl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -41,7 +41,7 @@ pending:
 	@cat signoff/pending
 
 # typical SFDR from the schematic, one run
-sfdr: venv
+sfdr: venv layout ctrl
 	signoff sim signoff/reith.toml sfdr --corner tt
 
 # Each block's benches once at the crossings beyond the sign-off corners, outside CI. The corners run
@@ -49,7 +49,7 @@ sfdr: venv
 CROSSINGS := ff_hot_low_supply ss_hot_low_supply ss_cold_high_supply ff_slow_passives ss_fast_passives
 CROSSING_BENCHES := function sfdr ron stress cmloop startup
 
-crossings: venv layout
+crossings: venv layout ctrl
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
@@ -65,7 +65,7 @@ FIGURE_RUNS := ron:tt ron:slow_cold ron:fast_hot noise:tt noise:slow_cold noise:
 	wakeup:tt wakeup:slow_cold wakeup:fast_hot sfdr:tt sfdr:slow_cold sfdr:fast_hot cmloop:tt cmloop:slow_cold cmloop:fast_hot
 SIMULATED := ip benches signoff layout measure
 
-figures: venv layout
+figures: venv layout ctrl
 	mkdir -p build/doc
 	@for run in $(FIGURE_RUNS); do \
 		bench=$${run%%:*}; corner=$${run#*:}; folder=build/doc/$${bench}_$$corner; \
@@ -81,3 +81,32 @@ figures: venv layout
 	done
 	$(PYTHON) doc/plot_figures.py build/doc/*/
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/reith_sampler.gds doc/figures/reith_sampler.png
+
+# Controller. ctrl writes the gate-level Verilog view of ip/reith_ctrl.spice and compiles it for
+# the decks' d_cosim; ctrl-netlist runs the flow again and types its netlist out into ip/.
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_NETLIST := build/flow/results/sky130hd/reith_ctrl/base/6_final.v
+
+.PHONY: ctrl ctrl-netlist ctrl-sim ctrl-flow
+
+ctrl: build/ctrl/reith_ctrl.vvp
+
+build/ctrl/reith_ctrl.v: ip/reith_ctrl.spice flow/ctrl_netlist.py | venv
+	mkdir -p build/ctrl
+	$(PYTHON) flow/ctrl_netlist.py verilog ip/reith_ctrl.spice > $@.part
+	mv $@.part $@
+
+build/ctrl/reith_ctrl.vvp: build/ctrl/reith_ctrl.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s reith_ctrl -o $@ $< \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+ctrl-netlist: venv
+	flow/run.sh
+	$(PYTHON) flow/ctrl_netlist.py spice $(FLOW_NETLIST) > build/flow/reith_ctrl.spice
+	cp build/flow/reith_ctrl.spice ip/reith_ctrl.spice
+
+ctrl-sim: venv
+	tests/ctrl/ctrl_sim.sh
+
+ctrl-flow: venv
+	$(PYTHON) flow/ctrl_flow.py
