@@ -1,8 +1,12 @@
-"""ngspice raw files, binary or ASCII, read into numpy arrays."""
+"""ngspice raw files, binary or ASCII, read through spicelib into numpy arrays."""
 
+import logging
 import pathlib
 
 import numpy as np
+from spicelib import RawRead
+
+logging.getLogger("spicelib").setLevel(logging.ERROR)
 
 
 class WaveformError(Exception):
@@ -44,15 +48,19 @@ def read(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
-    blob = path.read_bytes()
-    if not blob.strip():
+    if not path.read_bytes().strip():
         raise WaveformError(f"{path}: the waveform file is empty")
-    plots, offset = [], 0
-    while offset < len(blob):
-        if not blob[offset:].strip():
-            break
-        plot, offset = _plot(path, blob, offset)
-        plots.append(plot)
+
+    # spicelib raises many kinds of error on a bad file, and some of them are plain ValueError or IndexError
+    try:
+        raw = RawRead(path, "*", dialect="ngspice", verbose=False)
+        plots = [_plot(path, entry) for entry in raw.plots]
+    except WaveformError:
+        raise
+    except Exception as error:
+        raise WaveformError(f"{path}: garbled or cut short, not a raw file that ngspice wrote in full ({error})") from None
+    if not plots:
+        raise WaveformError(f"{path}: garbled or cut short, no plot with data in the file")
     return plots
 
 
@@ -69,96 +77,29 @@ def read_plot(path, kind):
     return read_plots(path, kind)[-1]
 
 
-def _plot(path, blob, offset):
-    fields, variables, listing = {}, [], False
-    while True:
-        end = blob.find(b"\n", offset)
-        if end < 0:
-            raise WaveformError(f"{path}: the header ends before its data")
-        line = blob[offset:end].decode("latin-1").rstrip("\r")
-        offset = end + 1
-        if line.startswith(("Binary:", "Values:")):
-            break
-        if listing and line[:1].isspace():
-            words = line.split()
-            if len(words) < 3 or words[0] != str(len(variables)):
-                raise WaveformError(f"{path}: garbled variable line {line!r}")
-            variables.append(words[1].lower())
-            continue
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise WaveformError(f"{path}: garbled header line {line!r}")
-        key = key.strip().lower()
-        listing = key == "variables"
-        fields[key] = value.strip()
-    name, flags = fields.get("plotname", ""), fields.get("flags", "").lower()
-    count, points = (_integer(path, fields[key]) if key in fields else None for key in ("no. variables", "no. points"))
-    if count is None or points is None or not name:
-        raise WaveformError(f"{path}: the header lacks its plot name, variable count or point count")
-    if len(variables) != count or count < 1:
-        raise WaveformError(f"{path}: the header names {len(variables)} variables and promises {count}")
-    if points < 1:
-        raise WaveformError(f"{path}: the {name} has no points")
-    complex_values = "complex" in flags
-    if line.startswith("Binary:"):
-        width = 16 if complex_values else 8
-        size = points * count * width
-        if offset + size > len(blob):
-            raise WaveformError(f"{path}: the {name} is cut short ({len(blob) - offset} of {size} bytes)")
-        raw = np.frombuffer(blob, dtype="<f8", count=points * count * (width // 8), offset=offset)
-        offset += size
-        if complex_values:
-            table = (raw[0::2] + 1j * raw[1::2]).reshape(points, count)
-        else:
-            table = raw.reshape(points, count)
-    else:
-        table, offset = _ascii_values(path, blob, offset, points, count, complex_values)
-    if not np.all(np.isfinite(table)):
-        raise WaveformError(f"{path}: the {name} holds values that are not finite")
-    data = {variable: table[:, column] for column, variable in enumerate(variables)}
-    if not complex_values and points > 1 and np.any(np.diff(table[:, 0]) < 0):
+def _plot(path, entry):
+    name = entry.get_plot_name()
+    complex_values = "complex" in [flag.lower() for flag in entry.flags]
+    variables = [variable.lower() for variable in entry.get_trace_names()]
+    if not name or not variables:
+        raise WaveformError(f"{path}: a plot lacks its name or its variables")
+    if len(set(variables)) != len(variables):
+        raise WaveformError(f"{path}: the {name} names a variable twice")
+    data = {}
+    for variable, original in zip(variables, entry.get_trace_names()):
+        values = np.asarray(entry.get_wave(original))
+        if values.size != entry.nPoints:
+            raise WaveformError(f"{path}: the {name}'s {variable} holds {values.size} of {entry.nPoints} points")
+        if not np.all(np.isfinite(values)):
+            raise WaveformError(f"{path}: the {name} holds values that are not finite")
+        data[variable] = values.astype(complex) if complex_values else values.astype(float)
+
+    # the scale of a complex plot is written with a zero imaginary part
+    scale = data[variables[0]]
+    if np.iscomplexobj(scale):
+        if np.any(scale.imag != 0):
+            raise WaveformError(f"{path}: the {name}'s {variables[0]} is not real")
+        data[variables[0]] = scale = scale.real
+    if not complex_values and scale.size > 1 and np.any(np.diff(scale) < 0):
         raise WaveformError(f"{path}: the {name}'s {variables[0]} runs backwards")
-    if complex_values:
-        data[variables[0]] = data[variables[0]].real
-    return Plot(name, complex_values, variables, data), offset
-
-
-def _ascii_values(path, blob, offset, points, count, complex_values):
-    lines = blob[offset:].decode("latin-1").split("\n")
-    words, used = [], 0
-    for used, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text:
-            if len(words) >= points * (count + 1):
-                break
-            continue
-        if text.startswith("Title:"):
-            used -= 1
-            break
-        words.extend(text.split())
-    needed = points * (count + 1)
-    if len(words) < needed:
-        raise WaveformError(f"{path}: the ASCII values are cut short ({len(words)} of {needed} fields)")
-    table = np.empty((points, count), dtype=complex if complex_values else float)
-    for point in range(points):
-        row = words[point * (count + 1):(point + 1) * (count + 1)]
-        if row[0] != str(point):
-            raise WaveformError(f"{path}: point {point} is numbered {row[0]!r}")
-        for column, field in enumerate(row[1:]):
-            try:
-                if complex_values:
-                    real, _, imaginary = field.partition(",")
-                    table[point, column] = complex(float(real), float(imaginary or 0.0))
-                else:
-                    table[point, column] = float(field)
-            except ValueError:
-                raise WaveformError(f"{path}: garbled value {field!r} at point {point}") from None
-    consumed = len("\n".join(lines[:used]).encode("latin-1")) + (1 if used < len(lines) else 0)
-    return table, offset + consumed
-
-
-def _integer(path, text):
-    try:
-        return int(text.strip())
-    except ValueError:
-        raise WaveformError(f"{path}: {text.strip()!r} is not a count") from None
+    return Plot(name, complex_values, variables, data)
