@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # every configuration; the locked limits files are included by them, not run alone
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending sfdr venv crossings layout
+.PHONY: check test signoff pending sfdr venv crossings layout sweeps
 
 check: test signoff pending
 
@@ -55,3 +55,17 @@ crossings: venv layout
 			> build/crossings/$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) doc/crossings.py build/crossings $(CROSSING_BENCHES) > doc/crossings.rst
+
+# The model's SFDR over input frequency and amplitude at the three corners, with transistor points at
+# tt, outside CI. Each corner runs in turn with two ngspice runs at once; doc/sweeps.rst and its two
+# figures are written from every corner's run, failures too.
+SWEEP_CORNERS := tt slow_cold fast_hot
+
+sweeps: venv layout
+	rm -rf build/sweeps
+	mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+		signoff sim benches/sweeps.toml sweeps --corner $$corner --out build/sweeps/$$corner -j 1 \
+			> build/sweeps/$$corner.log 2>&1 || echo "sweeps: $$corner failed, see build/sweeps/$$corner.log"; \
+	done
+	$(PYTHON) doc/sweeps.py build/sweeps
