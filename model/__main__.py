@@ -64,15 +64,13 @@ def bench(args):
     _print_parameters(fitted)
     transistor = measured["tone"]
     found = track_hold.sfdr(fitted, TONE_HZ, AMPLITUDE)
-    ron_spread = max(float(np.ptp(side.ron(levels)) / side.ron(levels).min() * 100)
-                     for side in fitted.sides.values() for levels in [np.linspace(0.25, 0.65, 81)])
     figures = {"sfdr_db": found.sfdr_db, "spur_bin": found.spur_bin, "transistor_sfdr_db": transistor.sfdr_db,
                "transistor_spur_bin": transistor.spur_bin, "sfdr_delta_db": abs(found.sfdr_db - transistor.sfdr_db),
                "transistor_hold_sfdr_db": transistor.hold_sfdr_db,
                "hold_sfdr_db": track_hold.sfdr(fitted, TONE_HZ, AMPLITUDE, mechanisms=track_hold.Mechanisms(buffer=False)).sfdr_db}
     for name, mechanisms in track_hold.ALONE.items():
         figures[f"sfdr_{name}_alone_db"] = track_hold.sfdr(fitted, TONE_HZ, AMPLITUDE, mechanisms=mechanisms).sfdr_db
-    figures["ron_variation_pct"] = ron_spread
+    figures["ron_variation_pct"] = fitted.ron_variation_pct()
     figures["noise_uv"] = track_hold.noise_uv(fitted)
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -100,11 +98,12 @@ def sweep(args):
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
-    failed = [row for row in rows if row["failure"]]
+    found = [row["sfdr_db"] for row in rows if not row["failure"] and row["sweep"] != "transistors"]
     print(f"points = {len(rows)}")
-    print(f"failed_points = {len(failed)}")
-    worst = min(row["sfdr_db"] for row in rows if not row["failure"] and row["sweep"] != "transistors")
-    print(f"worst_sfdr_db = {worst:.6g}")
+    print(f"failed_points = {len(rows) - len(found) - len(measured)}")
+    if not found:
+        raise RuntimeError("every model point of the sweep failed")
+    print(f"worst_sfdr_db = {min(found):.6g}")
 
 
 def _point(fitted, kind, tone_hz, amplitude):

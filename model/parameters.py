@@ -34,6 +34,11 @@ class Parameters:
     output_farads: float
     temp: float
 
+    def ron_variation_pct(self, swing=0.2):
+        """Largest spread of the fitted Ron over the common mode plus and minus the swing, over its smallest value."""
+        levels = np.linspace(COMMON_MODE - swing, COMMON_MODE + swing, 81)
+        return max(float(np.ptp(side.ron(levels)) / side.ron(levels).min() * 100) for side in self.sides.values())
+
     def table(self):
         """(name, value, unit) of every fitted size, for the bench's log."""
         rows = []

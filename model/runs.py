@@ -40,14 +40,15 @@ def _level_changes():
 
 
 def _pwl(sign):
-    points = []
+    """Norton current of one input for its level sequence, each step 0.1 ns long."""
+    points, level = [], None
     for time, value in _level_changes():
         current = (0.45 + sign * value) / SOURCE_OHMS
-        if time > 0:
-            points.append(f"{time - 0.05e-9:.5e} {points[-1].split()[1]}")
-            points.append(f"{time + 0.05e-9:.5e} {current:.6e}")
-        else:
+        if level is None:
             points.append(f"0 {current:.6e}")
+        else:
+            points += [f"{time - 0.05e-9:.5e} {level:.6e}", f"{time + 0.05e-9:.5e} {current:.6e}"]
+        level = current
     return "pwl(" + " ".join(points) + ")"
 
 
