@@ -89,8 +89,9 @@ def test_feedthrough_adds_the_input_step_over_the_hold_phase():
 def test_mechanism_switched_off_keeps_its_common_mode_value():
     side = ideal_side(buffer=centred(1.2, 0.87, 0.0, -0.05), pedestal=centred(-0.017, 0.0, 0.0, 0.02))
     alone = track_hold.tone_record(model(side), TONE_HZ, AMPLITUDE, mechanisms=track_hold.ALONE["pedestal"])
-    level = carrier_and_levels(alone)[1][3]
-    assert level == pytest.approx(20 * np.log10(0.02 * AMPLITUDE ** 2 / 4 / 0.87 * 0.87 / (1 + 0.015 * AMPLITUDE ** 2)), abs=0.05)
+    # the buffer's cubic is off, so only the pedestal's third harmonic is left
+    expected = 20 * np.log10(0.02 * AMPLITUDE ** 2 / 4 / (1 + 0.75 * 0.02 * AMPLITUDE ** 2))
+    assert carrier_and_levels(alone)[1][3] == pytest.approx(expected, abs=0.01)
 
 
 def test_noise_is_kt_over_c_of_both_nodes():
@@ -173,3 +174,10 @@ def test_command_outside_signoff_exits_non_zero(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert command.main(["bench"]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_sweep_point_that_fails_is_kept_with_its_reason():
+    row = command._point(model(ideal_side()), "frequency", 19.4e6, AMPLITUDE)
+    assert np.isnan(row["sfdr_db"]) and "not coherent" in row["failure"]
+    row = command._point(model(ideal_side(buffer=centred(1.2, 0.87, 0.0, -0.05))), "frequency", TONE_HZ, AMPLITUDE)
+    assert row["failure"] == "" and row["spur_bin"] == 29
