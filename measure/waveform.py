@@ -48,7 +48,8 @@ def read(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
-    if not path.read_bytes().strip():
+    size = path.stat().st_size
+    if size == 0 or (size < 4096 and not path.read_bytes().strip()):
         raise WaveformError(f"{path}: the waveform file is empty")
 
     # spicelib raises many kinds of error on a bad file, and some of them are plain ValueError or IndexError

@@ -85,11 +85,12 @@ def sweep(args):
         tones = {f"tone_bin{bin_}": (bin_ * track_hold.SAMPLE_HZ / 64, AMPLITUDE) for bin_ in TRANSISTOR_BINS}
     fitted, measured = _simulate(corner, args.jobs, tones)
     _print_parameters(fitted)
+    # a side's peak is a quarter of the differential peak-to-peak amplitude
     rows = []
     for bin_ in SWEEP_BINS:
         rows.append(_point(fitted, "frequency", bin_ * track_hold.SAMPLE_HZ / 64, AMPLITUDE))
     for amplitude in SWEEP_AMPLITUDES:
-        rows.append(_point(fitted, "amplitude", TONE_HZ, amplitude / 2))
+        rows.append(_point(fitted, "amplitude", TONE_HZ, amplitude / 4))
     for name, run in measured.items():
         tone_hz = tones[name][0]
         rows.append({"sweep": "transistors", "tone_mhz": tone_hz / 1e6, "vpp_differential": 4 * AMPLITUDE,
@@ -112,7 +113,7 @@ def _point(fitted, kind, tone_hz, amplitude):
     try:
         found = track_hold.sfdr(fitted, tone_hz, amplitude)
         row.update(sfdr_db=found.sfdr_db, spur_bin=found.spur_bin, failure="")
-    except spectrum.SpectrumError as error:
+    except (spectrum.SpectrumError, RuntimeError) as error:
         row.update(sfdr_db=float("nan"), spur_bin=-1, failure=str(error))
     return row
 

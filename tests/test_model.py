@@ -1,3 +1,5 @@
+import csv
+
 import numpy as np
 import pytest
 from numpy.polynomial import Polynomial
@@ -181,3 +183,30 @@ def test_sweep_point_that_fails_is_kept_with_its_reason():
     assert np.isnan(row["sfdr_db"]) and "not coherent" in row["failure"]
     row = command._point(model(ideal_side(buffer=centred(1.2, 0.87, 0.0, -0.05))), "frequency", TONE_HZ, AMPLITUDE)
     assert row["failure"] == "" and row["spur_bin"] == 29
+
+
+def test_sweep_point_beyond_the_buffer_sweep_is_kept_as_a_failure():
+    side = ideal_side(buffer=parameters.buffer_curve(np.linspace(0.15, 0.75, 241), 1.2 + 0.87 * (np.linspace(0.15, 0.75, 241) - CM)))
+    assert command._point(model(side), "amplitude", TONE_HZ, 0.25)["failure"] == ""
+    row = command._point(model(side), "amplitude", TONE_HZ, 0.5)
+    assert np.isnan(row["sfdr_db"]) and "outside the buffer sweep" in row["failure"]
+    assert row["vpp_differential"] == pytest.approx(2.0)
+
+
+def test_sweep_writes_every_point_at_its_amplitude(tmp_path, monkeypatch, capsys):
+    holds = np.linspace(0.15, 0.75, 241)
+    fitted = model(ideal_side(ron=Polynomial([37.0]), buffer=parameters.buffer_curve(holds, 1.2 + 0.87 * (holds - CM) - 0.05 * (holds - CM) ** 3)),
+                   source_ohms=100.0)
+    corner = type("Corner", (), {"folder": tmp_path, "name": "slow_cold"})()
+    monkeypatch.setattr(decks, "Corner", lambda: corner)
+    monkeypatch.setattr(command, "_simulate", lambda corner, jobs, tones: (fitted, {}))
+    assert command.main(["sweep", "--transistors-at", "tt"]) == 0
+    with (tmp_path / "sweep.csv").open() as handle:
+        rows = list(csv.DictReader(handle))
+    amplitudes = [float(row["vpp_differential"]) for row in rows if row["sweep"] == "amplitude"]
+    assert amplitudes == pytest.approx(list(np.arange(0.2, 1.001, 0.1)))
+    assert all(row["failure"] == "" for row in rows)
+    # the cubic's third harmonic grows as the square of the amplitude
+    levels = {float(row["vpp_differential"]): float(row["sfdr_db"]) for row in rows if row["sweep"] == "amplitude"}
+    assert levels[0.4] - levels[0.8] == pytest.approx(20 * np.log10(4), abs=0.1)
+    assert "failed_points = 0" in capsys.readouterr().out
