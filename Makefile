@@ -64,6 +64,8 @@ SWEEP_CORNERS := tt slow_cold fast_hot
 sweeps: venv layout
 	rm -rf build/sweeps
 	mkdir -p build/sweeps
+	echo "commit $$(git describe --always --dirty)" > build/sweeps/run.txt
+	echo "date $$(date -u +%F)" >> build/sweeps/run.txt
 	@for corner in $(SWEEP_CORNERS); do \
 		signoff sim benches/sweeps.toml sweeps --corner $$corner --out build/sweeps/$$corner -j 1 \
 			> build/sweeps/$$corner.log 2>&1 || echo "sweeps: $$corner failed, see build/sweeps/$$corner.log"; \
