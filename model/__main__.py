@@ -1,4 +1,4 @@
-"""Behavioural model of the REITH track-and-hold."""
+"""Behavioural model of the REITH track-and-hold.
 
 `python -m model bench` fits the model and compares its SFDR with the transistors' at the sfdr bench's
 tone. `python -m model sweep` fits it and writes its SFDR over input frequency and amplitude.
