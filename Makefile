@@ -117,7 +117,7 @@ ctrl-flow: venv
 # figures are written from every corner's run, failures too.
 SWEEP_CORNERS := tt slow_cold fast_hot
 
-sweeps: venv layout
+sweeps: venv layout ctrl
 	rm -rf build/sweeps
 	mkdir -p build/sweeps
 	echo "commit $$(git describe --always --dirty)" > build/sweeps/run.txt

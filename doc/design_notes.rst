@@ -342,6 +342,58 @@ Controller leakage in power-down
    125 C rose from 6.74 to 8.00 uA. The clock gate keeps the flops still, so the 1.26 uA is the
    cells' leakage. The stretch row was already missed.
 
+Controller
+~~~~~~~~~~
+
+Unknown outputs after power-up with clk low
+   The gate-level reset test found 2548 unknown samples. With clk held low from power-up and en
+   raised before clk ever rose, the clock gate's latch, which has no reset, was unknown. The kit's
+   flop model turns a reset release under an unknown clock into an unknown state, and the count
+   stayed unknown until the next reset. A release latch now frees the flops only while clk is high
+   with en high, when the gated clock is known to be low.
+
+A clock tree on the ungated clk
+   Once the release latch took clk, the clock tree builder balanced it against the flops and put
+   four clkbuf_8 on the ungated clk, which would toggle in power-down. The flow now skips clk
+   (``set_cts_config -skip_nets``). The clock gate drives the eight flops directly with no slew or
+   capacitance violation.
+
+Clock gate toggling in power-down
+   With a plain inverter ahead of the clock gate, the inverter and the gate's own clock stage still
+   switched in power-down: the controller alone drew 1.03 uA at tt and 1.24 uA at fast_hot with clk
+   running and en low. A NAND of clk and en ahead of the gate brings this to 0.002 and 0.057 uA.
+
+Hold buffers from the setup uncertainty
+   The flow inserted five hold buffers while the 0.25 ns clock uncertainty applied to hold too. The
+   SDC now sets 0.05 ns for hold, and no buffer is inserted. The slack is 0.72 ns at the slow corner
+   and 0.18 ns at the fast one.
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+Scatter read as curvature
+   The first model fitted the pedestal as a cubic over eleven DC levels. The readings scatter by
+   about 0.1 mV from level to level, and the fit read that scatter as an HD3 of -83 dBc, which
+   cancelled part of the follower's. The model then gave 80.9 dB against 77.0 dB from the
+   transistors at tt. Every fit now drops its highest term while that term is smaller than twice its
+   standard error, and the model gives 75.9 dB, 1.1 dB from the transistors.
+
+Feedthrough depended on the step's direction
+   The hold feedthrough read 0.47 % for a rising step and 0.60 % for a falling one, because the
+   hold node drifts through hold. The drift of a quiet cycle is now taken off the step, and the
+   pedestal is read at the end of hold, where the output is read.
+
+The follower's knee under the planted fault
+   A polynomial of degree 7 for the buffer's static curve could not follow the knee that the
+   planted fault puts in it (1.5 mV residual), so the bench failed instead of giving a figure. The
+   curve is now a cubic spline through the DC sweep, which gives the same 75.9 dB on the design.
+
+A fault that the model could not see
+   Tying the followers' n-wells to vdd was the first planted slip, but it gave 63.1 dB on one side
+   and 75.9 dB on both, neither below 60 dB. The planted fault is now followers drawn as regular-VT
+   pfet_01v8 with the replicas left LVT, which gives 31.8 dB in the model and 34.4 dB on the
+   transistors against 75.9 and 77.0 dB without it.
+
 Benches
 ~~~~~~~
 

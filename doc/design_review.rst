@@ -272,3 +272,51 @@ the three corners except the common-mode offset under mismatch. No limit was eas
        rest is leakage of the clock driver's wide devices and the sampler's top-plate chargers,
        so the stretch row is still missed.
      - Stretch row ``powerdown_stretch``.
+
+Review of the updated plan
+--------------------------
+
+The plan's new parts (the drawn sampler, the controller, the model and CI's time) were read once more
+before they were built. Three faults were shown, each with a short simulation or by reading the
+kit's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The controller's gate netlist as the kit's cells at transistor level inside the macro made
+       each time step about five times dearer, so the stress run at slow_cold would have grown from
+       about 9 to about 48 minutes, and every whole-circuit run with it.
+     - Breaks CI
+     - The long decks run the flow's gate netlist in Icarus through d_cosim with the kit's
+       functional cells (``benches/ctrl_cosim.spice``), bridges at vdd/2 with 0.1 ns edges, run and
+       ready through kit buffers at transistor level. The short deck ``ctrl_cells`` runs the same
+       netlist as the kit's extracted cells at every corner. XSPICE's own tightening of trtol,
+       which cost 55 % more time points, is undone in the view (design notes).
+     - Row ``ctrl_cells_sequence`` at every corner, and CI's time per configuration in the README.
+   * - P2
+     - The flow's netlist has no supply pins, and the kit's cells carry VGND, VNB, VPB and VPWR in the
+       middle of their pin lists, so a netlist typed out as it is either stops ngspice or leaves the
+       cells floating.
+     - Every whole-circuit deck fails to set up
+     - reith_ctrl has vdd and vss ports. ``flow/ctrl_netlist.py`` types the netlist out with VPWR
+       and VPB on vdd and VGND and VNB on vss in the kit's pin order, and writes the Icarus view
+       from that same file.
+     - ``ctrl_cells`` (the kit's extracted cells), the wakeup bench with the controller in place
+       (rows ``ready_delay`` and ``ready_settled``), ``ctrl_sim`` on the gate netlist, and
+       ``ctrl_netlist_current``.
+   * - P3
+     - With clk running in power-down, the flops' clock pins and internal clock nets switch about
+       8 fF each, 4.0 to 4.6 uA for eight flops against the 2 uA stretch row.
+     - Stretch row missed
+     - The flops are clocked through the kit's clock gate enabled by en, and a NAND with en ahead of
+       the gate stops its own clock stage too. Alone, the controller then draws 0.06 uA at fast_hot
+       in power-down with clk running.
+     - Stretch row ``powerdown_stretch`` with the controller's extracted cells in the powerdown
+       deck, and the testbench's check that no gated clock edge comes while en is low.

@@ -12,7 +12,9 @@ voltage within the supply even though the gate rises above it. The held value dr
 follower (pfet_01v8_lvt, body on source), whose current a replica loop on a five-transistor OTA trims
 so that the outputs sit at the 1.2 V reference. The replica follows the held values, as the outputs
 do, for its DC level, and a one-unit replica on the input common mode gives the loop its speed. A beta
-multiplier biases the loop, and en powers everything down.
+multiplier biases the loop, and en powers everything down. A small controller of kit standard cells
+synchronises en to the clock and raises ready once the outputs have settled. The datasheet,
+`doc/datasheet.rst`, describes the macro as a SAR team integrates it.
 
 ```
               vdd                                     vref (1.2 V, 1 kOhm)
@@ -23,7 +25,7 @@ multiplier biases the loop, and en powers everything down.
              |                                  held replica (4 + 4 units) --25k--+
              +-- 2 x 50 kOhm averager -> vicm -> fast replica (1 unit) ---1 pF----+-> 5T OTA (against vref)
  clk -->[reith_clkgen: run-gated NAND non-overlap]   [reith_bias: beta multiplier] -> ibias (10 uA)
- en  --> clkgen run, bias, buffer
+ en  --> bias, buffer, [reith_ctrl: en synchroniser on the falling clk edge, ready counter] -> run, ready
 ```
 
 ## Ports
@@ -36,9 +38,15 @@ multiplier biases the loop, and en powers everything down.
 | clk | digital in | 40 MHz, 50 % duty | high is track, the falling edge samples |
 | en | digital in | high is on | low powers the macro down |
 | vref | analog in | 1.2 V | output common-mode reference, a gate input only |
+| ready | digital out | vdd logic | high once the outputs have settled after en rises |
 
-Until the controller is added, the clock driver's run input follows en directly, and en should move
-only while clk is low.
+en is asynchronous. reith_ctrl synchronises it on the falling clk edge with two flops into run,
+which starts the clock driver, so sampling starts at the second falling edge after en rises at any
+phase. ready rises 31 falling edges later, twice the slowest settling of the output common mode to
+10 mV (378 ns at slow_cold), which puts it 0.81 to 0.84 us after en. When en falls, run and ready
+fall within 2 ns, whether clk runs or not, because every flop is cleared asynchronously while en is
+low. The controller's flops are clocked through the kit's clock gate, enabled by en, so nothing in
+it toggles in power-down.
 
 ## Results
 
@@ -153,19 +161,41 @@ with the drawn areas. The picture is drawn by `doc/plot_layout.py` from the buil
 | reith_sampler | ip/reith_sampler.spice, layout/reith_sampler.tcl | both bootstrapped switches with bulk switching, bootstrap and hold capacitors; drawn, and only what is drawn |
 | reith_buffer | ip/reith_buffer.spice | PMOS followers, current sources, output MIMs, held and fast replicas, OTA, power-down |
 | reith_bias | ip/reith_bias.spice | beta multiplier with res_high_po, start-up, power-down |
-| reith_top | ip/reith_top.spice | the four blocks wired, the sampler's well junctions, and the wire loads outside the sampler |
+| reith_ctrl | rtl/reith_ctrl.sv; ip/reith_ctrl.spice (generated) | en synchroniser, ready counter, clock gate; through the stock OpenROAD flow on sky130hd |
+| reith_top | ip/reith_top.spice | the five blocks wired, the sampler's well junctions, and the wire loads outside the sampler |
 
 The benches are plain ngspice decks in `benches/`. Each feeds the macro through 100 ohm a side,
 clk through 50 ohm with 0.1 ns edges and vref through 1 kOhm, and loads each output with a 0.5 pF
 kit MIM. The measurement code that reads their waveforms (held samples at the end of hold, FFT and
 SFDR, the line fit, Ron, the terminal-voltage scan, the loop margin) lives in `measure/` and has its
-own tests in `tests/`. The design review is in `doc/design_review.rst` and the design notes, with
+own tests in `tests/`.
+
+The controller reaches the decks in one of three views of the same gate netlist. `flow/run.sh` takes
+`rtl/reith_ctrl.sv` through the stock flow, and `flow/ctrl_netlist.py` types the final netlist out as
+`ip/reith_ctrl.spice`, with each kit cell's VPWR and VPB on vdd and VGND and VNB on vss. The long
+decks include `benches/ctrl_cosim.spice`, in which Icarus runs the gate-level Verilog of that netlist
+(`make ctrl` writes and compiles it) through ngspice's d_cosim, with bridges at vdd/2 and 0.1 ns
+edges, and run and ready leave through kit buffers at transistor level. `ctrl_cells` and
+`powerdown` include `ip/reith_ctrl.spice` itself, as the kit's extracted cells. The noise deck
+includes `benches/ctrl_settled.spice`, the state that every wake-up ends in, because an operating
+point cannot decide the state of the flops and Icarus cannot be restarted for a second analysis.
+`ctrl_sim` runs the self-checking testbench and the reset test in `tests/ctrl/` on the RTL and on the
+gate netlist, and `ctrl_flow` runs the flow and reads its timing, DRC and antenna reports.
+
+`model/` is the behavioural model. Its command bench `model` simulates the blocks at the corner (the
+sampler at eleven DC levels for Ron(vin), the pedestal and the hold feedthrough, and a DC sweep of
+the buffer for its static curve), fits the parameters, computes the held output and its SFDR at the
+sfdr bench's tone, and runs that tone on the transistors in the same bench for comparison. At tt the
+follower's static curve sets the spur. `make sweeps` runs the model over input frequency and
+amplitude at the three corners and writes `doc/sweeps.rst` and the datasheet's SFDR curves; it is
+not part of CI. The design review is in `doc/design_review.rst` and the design notes, with
 every failure met so far, in `doc/design_notes.rst`.
 
 ## Sign-off
 
-The project needs these tools on the machine: ngspice, Magic, Netgen and KLayout, the SKY130 PDK
-under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command. The netlists in `ip/` use
+The project needs these tools on the machine: ngspice (with its XSPICE d_cosim and ivlng library),
+Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and
+KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command. The netlists in `ip/` use
 the kit's combined ngspice library (`$PDK_ROOT/sky130A/libs.tech/combined`), which `signoff` loads;
 the sampler's deep n-well junction (`sky130_fd_pr__model__parasitic__diode_ps2dn`) exists only there,
 so the older `libs.tech/ngspice` library does not load them.
@@ -189,7 +219,9 @@ Both make a virtual environment under `build/venv` from the pinned `requirements
 because a distribution's python3 refuses a bare `pip install`. Where `python3 -m venv` is missing,
 install the distribution's python3-venv package first. `make sfdr` prints the typical SFDR from one
 run of the sfdr bench. `make check` runs the tests of the measurement code, then `signoff run` on
-every configuration in `signoff/`, after `make layout` has drawn the sampler under `build/layout`,
-then prints the open items. CI runs the same through `.ci/run`. `make crossings` runs each block's
-shortest benches at five crossings beyond the sign-off corners and writes `doc/crossings.rst`; it is
-not part of CI.
+every configuration in `signoff/`, after `make layout` has drawn the sampler under `build/layout`
+and `make ctrl` has compiled the controller for Icarus, then prints the open items. CI runs the same through `.ci/run`. `make crossings` runs each block's
+shortest benches at five crossings beyond the sign-off corners and writes `doc/crossings.rst`,
+`make figures` draws the datasheet's figures from single bench runs, `make sweeps` runs the model's
+sweeps, and `make ctrl-netlist` runs the flow again and types its netlist out into `ip/`. None of
+these is part of CI.
