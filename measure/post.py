@@ -43,7 +43,10 @@ def function(plot, args):
     pairs = _pairs(plot, vdd, args.count)
     held = _differential(plot, "outp", "outn", pairs[:, 1])
     inputs = _differential(plot, "inp", "inn", pairs[:, 0])
-    step = 50e-12
+    # The clock edge and the switch's kick ripple the input pins by about 0.1 mV within a few ns of the
+    # sampling edge. Take the slope 5 ns either side, because a 0.1 ns difference read that ripple as slope,
+    # and the fitted delay of up to 3 ns turned it into millivolts of held error.
+    step = 5e-9
     slopes = (_differential(plot, "inp", "inn", pairs[:, 0] + step) - _differential(plot, "inp", "inn", pairs[:, 0] - step)) / (2 * step)
     line = fit.line(held, inputs, slopes)
     return {"gain": line.gain, "error_mv": line.error * 1e3, "offset_mv": line.offset * 1e3, "delay_ps": line.delay * 1e12}

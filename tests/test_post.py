@@ -232,3 +232,49 @@ def test_ctrl_cells_counts_a_late_run_and_a_wrong_count(tmp_path, capsys):
     code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 4)
     assert code == 0
     assert values["misses"] >= 2
+
+
+def function_record(path, planted, sampling_delay=2e-9, gain=0.9):
+    """A 1.875 MHz tone through a held output that lags the clk edge, with the pins rippled at each edge.
+
+    The pins get a 0.3 mV bump of either sign in the 0.6 ns after each falling clk edge and a 1 mV kick
+    3 ns after it, as the clock feedthrough and the switch's opening put on them.
+    """
+    step = 20e-12
+    periods = 70
+    time = np.arange(0, periods * PERIOD + 3 * EDGE, step)
+    rises = np.arange(periods + 1) * PERIOD
+    falls = rises[:-1] + PERIOD / 2
+    edges = np.sort(np.r_[rises, falls])
+    clock = np.interp(time, np.r_[[edges - EDGE / 2], [edges + EDGE / 2]].T.ravel(),
+                      np.r_[[[0.0, VDD], [VDD, 0.0]] * periods, [[0.0, VDD]]].ravel())
+    frequency = 1.875e6
+    source = 0.4 * np.sin(2 * np.pi * frequency * time + 0.2)
+    signs = np.random.default_rng(3).choice([-1.0, 1.0], falls.size)
+    ripple = np.zeros(time.size)
+    for fall, sign in zip(falls, signs):
+        ripple += sign * 0.3e-3 * np.interp(time - fall, [0, 0.2e-9, 0.6e-9], [0, 1, 0], left=0, right=0)
+        ripple -= 1e-3 * np.interp(time - fall, [2.8e-9, 3e-9, 3.4e-9], [0, 1, 0], left=0, right=0)
+    pins = source + ripple
+
+    # held value through each hold phase, planted errors on the last 64
+    samples = 0.4 * np.sin(2 * np.pi * frequency * (falls + sampling_delay) + 0.2) * gain + 0.005
+    samples[-64:] += planted
+    index = np.clip(np.searchsorted(falls, time, side="right") - 1, 0, None)
+    output = np.where(time >= falls[0], samples[index], 0.0)
+    return write_transient(path, time, **{"v(clk)": clock, "v(inp)": 0.45 + pins / 2, "v(inn)": 0.45 - pins / 2,
+                                          "v(outp)": 1.2 + output / 2, "v(outn)": 1.2 - output / 2}), falls[-64:]
+
+
+def test_function_reads_the_planted_error_through_the_pin_ripple(tmp_path, capsys):
+    planted = np.zeros(64)
+    planted[[9, 40]] = [0.5e-3, -1e-3]
+    _, falls = function_record(tmp_path / "function.raw", planted)
+    moments = 2 * np.pi * 1.875e6 * falls + 0.2
+    columns = np.column_stack([np.sin(moments), np.cos(moments), np.ones(64)])
+    residual = planted - columns @ np.linalg.lstsq(columns, planted, rcond=None)[0]
+    code, values, _ = run(capsys, "function", "--dir", tmp_path)
+    assert code == 0
+    assert values["error_mv"] == pytest.approx(np.max(np.abs(residual)) * 1e3, abs=0.02)
+    assert values["gain"] == pytest.approx(0.9, rel=1e-3)
+    assert values["delay_ps"] == pytest.approx(2000, abs=20)
