@@ -1,9 +1,6 @@
 * REITH function: 1.875 MHz, 0.8 Vpp differential at 0.45 V common mode, 40 MS/s, 64 held values
 .include fixture.spice
 .include ctrl_cosim.spice
-* At the fixture's 1e-4 the simulator's own error put about 1 mV of scatter on the 64 held values,
-* half the row's limit, so this bench tightens it.
-.option reltol=1e-5
 .param vdd=1.8
 
 * clk: 40 MHz, 0.1 ns edges, high is track
