@@ -12,10 +12,12 @@ ien 0 en pwl(0 0 1n 0 1.1n {vdd / 50})
 iinp 0 inp sin({0.45 / 100} {0.2 / 100} 19.375meg 0 0 30)
 iinn 0 inn sin({0.45 / 100} {-0.2 / 100} 19.375meg 0 0 30)
 
+* The 64 held values come after ready, which rises by 0.84 us. Before it the common-mode loop is
+* still settling: held values from 181 ns on read 72.7 dB of SFDR at tt, and from 581 ns 76.0 dB.
 .control
 set num_threads=1
 save v(vdd) v(clk) v(outp) v(outn)
-tran 0.1n 1781n
+tran 0.1n 2481n
 write sfdr.raw
 .endc
 .end

@@ -123,12 +123,16 @@ instant 1.76 ns after the falling clk edge at tt (2.79 ns at slow_cold, 1.17 ns 
                                     read outputs ^ (end of hold)
 
 en is asynchronous. Two flops in reith_ctrl synchronise it on the falling edge of clk into run,
-which starts the clock driver, so sampling starts at the second falling edge after en rises. ready
-rises a fixed count of falling edges later, 31 (775 ns at 40 MHz), which is twice the slowest
-settling of the output common mode to 10 mV over the corners (378 ns at slow_cold). ready therefore
-arrives about 0.8 us after en, inside the 1 us that the design holds at every corner. When en falls,
-run and ready fall at once, whether or not clk is running, because both flops and the counter are
-cleared asynchronously while en is low. They are released by the clock after en rises again.
+which starts the clock driver, so sampling starts at the second falling edge after en rises, at any
+phase of clk. ready rises a fixed count of falling edges later, 31 (775 ns at 40 MHz), which is
+twice the slowest settling of the output common mode to 10 mV over the corners (378 ns at
+slow_cold). ready therefore arrives 0.81 to 0.84 us after en, inside the 1 us that the row
+``ready_delay`` holds at every corner, and the row ``ready_settled`` holds the output common mode
+within 10 mV of its final value from ready on. The SAR should use held values only while ready is
+high. When en falls, run and ready fall within 2 ns, whether or not clk is running, because every
+flop is cleared asynchronously while en is low. They are released by the clock after en rises
+again, and an en pulse shorter than two falling edges leaves run low. The ``ctrl_cells`` deck shows
+these edges on the kit's extracted cells at every corner.
 
 ::
 
@@ -138,9 +142,9 @@ cleared asynchronously while en is low. They are released by the clock after en 
    ready _______________________ ... ___/~~~~~~~~~~~~~~~\______
                 <-- 2 falling edges --><-- 31 falling edges -->
 
-The controller's rows (``ctrl_bench``, ``ctrl_reset``, ``ctrl_routed`` and the two slack rows) are
-open in the table below. Until reith_ctrl is placed, reith_top ties run to en and has no ready, and
-en must then move only while clk is low.
+The controller is clocked through the kit's clock gate, enabled by en, so none of its flops toggles
+in power-down. It was taken through the stock OpenROAD flow on sky130hd with a 25 ns clock at the
+kit's slow and fast corners with a 5 % derate, and its gate netlist is what the decks simulate.
 
 Supply and power-down
 ---------------------

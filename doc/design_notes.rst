@@ -438,14 +438,25 @@ Held values at the simulator's resolution
    a 20 ps step limit only moved them to -67 dBc. With reltol 1e-4 the typical SFDR reads 75.6 dB
    and with 1e-5 it reads 76.1 dB, so the benches use 1e-4 (and the ron bench 1e-5).
 
-Held error at the simulator's resolution
-   The function bench's held error at tt read 2.14 mV on the extracted sampler, against the 2 mV
-   limit, and 1.95 mV with the schematic sampler. Its residual about the fitted line was spread
-   evenly over every bin and fell by less than 0.3 mV when a cubic was fitted, so it was no static
-   curvature. A second microsecond of lead-in gave 2.21 mV, so it was no settling either. With
-   reltol 1e-5 the same run read 1.55 mV and with 1e-6 1.07 mV, in 22 minutes. The bench now uses
-   1e-5, as the ron bench does, so its figure still carries some of the simulator's scatter and
-   errs high.
+Held error read from a ripple on the input pins
+   The function bench's held error read 1.85, 3.17 and 1.12 mV at tt, slow_cold and fast_hot against
+   2 mV, spread evenly over every bin, falling as reltol tightened and unmoved by changes to the
+   clock driver or the buffer. The cause was the measurement. The fit holds the held values against
+   the input plus the fitted delay times its slope, and the slope was a difference over 50 ps either
+   side of the sampling edge. The clock edge and the switch's kick ripple the input pins by about
+   0.1 mV within a few ns of that edge, and over 100 ps that ripple reads as a slope error of 0.5 to
+   1 mV/ns. The fitted delay (1.2 ns at fast_hot, 1.75 ns at tt, 2.8 ns at slow_cold) turned it into
+   1 to 3.5 mV of residual. The slope is now taken 5 ns either side of the edge, and the held error
+   reads 0.22, 0.31 and 0.25 mV at the fixture's reltol of 1e-4, so the bench no longer tightens it.
+   The hold nodes showed the same false scatter as the outputs, and their own droop in hold is
+   linear in the input. A test now plants a ripple and a kick at each edge.
+
+Held values taken before the loop had settled
+   With the controller in place, the clock starts at the second falling edge after en, about 40 ns
+   later than before. The sfdr bench then read 72.7 dB at tt and 64.4 dB at 1.62 V, against 76.0 and
+   70.5 dB with 400 ns more lead-in, because its first held values came while the common-mode loop
+   was still settling. The sfdr and function benches now take their 64 held values after ready,
+   the moment from which the SAR uses them.
 
 Planted fault no longer applied
    After the OTA pair was widened for the doubled tail, the swapped-input fault's patch still
