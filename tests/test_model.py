@@ -1,4 +1,5 @@
 import csv
+import re
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from numpy.polynomial import Polynomial
 from measure import spectrum, waveform
 from model import __main__ as command
 from model import decks, parameters, runs, track_hold
+from model.decks import ROOT
 
 CM, AMPLITUDE, TONE_HZ, TONE_BIN = 0.45, 0.2, 19.375e6, 31
 OMEGA = 2 * np.pi * TONE_HZ
@@ -129,7 +131,8 @@ def test_fit_of_values_that_are_not_finite_fails():
 
 def test_tone_deck_is_the_sfdr_bench_at_another_tone():
     body, stop = runs.tone_body("tone.raw", 9.375e6, 0.1)
-    assert stop == pytest.approx(1781e-9)
+    bench_stop = re.search(r"^tran \S+ (\S+)n$", (ROOT / "benches/sfdr.sp").read_text(), re.MULTILINE)
+    assert stop == pytest.approx(float(bench_stop[1]) * 1e-9)
     assert "iinp 0 inp sin({0.45 / 100} {0.1 / 100} 9375000 0 0 30)" in body
     assert "iinn 0 inn sin({0.45 / 100} {-0.1 / 100} 9375000 0 0 30)" in body
     assert "write tone.raw" in body and "v(xdut.hold_p)" in body
