@@ -458,6 +458,12 @@ Held values taken before the loop had settled
    was still settling. The sfdr and function benches now take their 64 held values after ready,
    the moment from which the SAR uses them.
 
+Wake-up error at slow_cold is a ripple
+   The wakeup bench's 3.3 mV at slow_cold is a steady ripple of the output common mode with a
+   0.8 us period, 1.25 MHz, the tone's second harmonic (38.75 MHz) folded by the 40 MHz sampling.
+   The final value, the mean of the last 16 samples, spans half a period and sits near a trough, so
+   the figure holds ripple and that offset rather than settling. The row is met with that reading.
+
 Planted fault no longer applied
    After the OTA pair was widened for the doubled tail, the swapped-input fault's patch still
    carried the old pair lines, patch refused its hunk and the fault check failed with an error in
