@@ -19,7 +19,9 @@ alogic [clk_logic en_logic] [run_logic ready_logic] ctrl_gates
 
 * 0.1 ns edges, where the bridges' default is 1 ns
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
-aleave [run_logic ready_logic] [run_drive ready_drive] ctrl_out
+* one bridge an output, because a bridge's branch currents share its name in the raw file
+aleaverun [run_logic] [run_drive] ctrl_out
+aleaveready [ready_logic] [ready_drive] ctrl_out
 * The bridge is an ideal source, which stopped the stress deck's transient with "timestep too small"
 * at run's first edge; 50 ohm, as the benches' logic drivers, gives it a source impedance.
 rrun run_drive run_gate 50

@@ -15,10 +15,12 @@ iinn 0 inn {0.45 / 100}
 * from a held replica through a 25 ns blend. Start them at the input level to avoid a slow first settling.
 .ic v(xdut.hold_p)=0.45 v(xdut.hold_n)=0.45
 
+* The common-mode loop settles within 400 ns of en with the controller in place, whose clock starts
+* about 40 ns after en; at 206 ns the mismatch samples still spread from -316 to 101 mV.
 .control
 set num_threads=1
 save v(vdd) v(clk) v(vref) v(outp) v(outn)
-tran 0.1n 206n
+tran 0.1n 406n
 write pedestal.raw
 .endc
 .end
