@@ -126,11 +126,11 @@ en is asynchronous. Two flops in reith_ctrl synchronise it on the falling edge o
 which starts the clock driver, so sampling starts at the second falling edge after en rises, at any
 phase of clk. ready rises a fixed count of falling edges later, 31 (775 ns at 40 MHz), which is
 twice the slowest settling of the output common mode to 10 mV over the corners (378 ns at
-slow_cold). ready therefore arrives 0.81 to 0.84 us after en, inside the 1 us that the row
-``ready_delay`` holds at every corner, and the row ``ready_settled`` holds the output common mode
-within 10 mV of its final value from ready on. The SAR should use held values only while ready is
-high. When en falls, run and ready fall within 2 ns, whether or not clk is running, because every
-flop is cleared asynchronously while en is low. They are released by the clock after en rises
+slow_cold). ready therefore arrives 0.80 to 0.83 us after en, by the phase of clk, inside the 1 us
+that the row ``ready_delay`` holds at every corner, and the row ``ready_settled`` holds the output
+common mode within 10 mV of its final value from ready on. The SAR should use held values only while
+ready is high. When en falls, run and ready fall within 2 ns, whether or not clk is running, because
+every flop is cleared asynchronously while en is low. They are released by the clock after en rises
 again, and an en pulse shorter than two falling edges leaves run low. The ``ctrl_cells`` deck shows
 these edges on the kit's extracted cells at every corner.
 
@@ -154,9 +154,11 @@ The macro runs from one supply of 1.62 to 1.98 V over -40 to 125 C. At tt it tak
 
 With en low the bias is off, the OTA's tail is off, the current-source gates are pulled to vdd and
 small NMOS devices pull both outputs to vss. The clock driver's first gate is a NAND with run, so
-nothing inside the macro follows clk in power-down. The supply current with en low at 125 C is
-0.70 uA at tt and 0.10 uA at slow_cold (process and supply of the corner), but 6.7 uA at fast_hot.
-That misses the 2 uA stretch goal, and most of it is leakage of the clock driver's wide devices.
+nothing inside the macro follows clk in power-down, and the controller's flops sit behind the kit's
+clock gate with a NAND of clk and en ahead of it. The supply current with en low at 125 C, with the
+controller as the kit's extracted cells, is 0.71 uA at tt and 0.11 uA at slow_cold (process and
+supply of the corner), but 6.8 uA at fast_hot. That misses the 2 uA stretch goal, and most of it is
+leakage of the clock driver's wide devices.
 
 After en rises, the bias current is within 5 % of its final value in 70 to 193 ns, and the output
 common mode is within 10 mV of its final value from 153 ns (fast_hot) to 378 ns (slow_cold) on, as
@@ -176,63 +178,83 @@ The source column tells what was simulated. Every whole-circuit row runs on the 
 extracted it from the drawn layout (capacitance only), with the clock driver, buffer and bias as
 schematics with the kit's models, junction areas and estimated wire loads. The loop-gain and
 start-up rows run on the buffer and bias alone. ``sampler_ron_flatness`` runs on the extracted
-sampler alone with the schematic clock driver. Rows whose bench does not exist yet show as open,
-with no figure. A stretch row is a goal and gates nothing. Noise is an estimate from .noise,
+sampler alone with the schematic clock driver. The controller runs as its gate netlist in Icarus in
+the long decks, as the kit's extracted cells in ``ctrl_cells`` and ``powerdown``, and as its settled
+state in the noise deck, whose operating point cannot decide the flops' state. The model rows come
+from the model bench, which also runs the transistor tone. A stretch row is a goal and gates
+nothing. Noise is an estimate from .noise,
 because ngspice has no periodic noise analysis.
 
 .. include:: electrical_table.rst
 
 The rows that are not met yet are these:
 
-- ``held_error`` reads 3.17 mV at slow_cold against 2 mV. The residual is spread over every bin
-  rather than being a static curvature, and at tt the figure fell from 2.14 to 1.07 mV as the
-  simulator's tolerance was tightened, so part of it is numerical. The cause is not found yet.
-- ``overstress_target`` is the project's own margin of 50 mV. The worst device keeps 17.8 mV at tt
-  (the fast replica's source as vcs slews at enable). The specification's own overstress row, at
-  0 mV, is met.
+- ``overstress_target`` is the project's own margin of 50 mV. The worst device keeps 3.9 mV at
+  slow_cold, the kit buffer through which the controller's Icarus view drives run, whose first-stage
+  node the bridge's 0.1 ns edge lifts 96 mV above vdd, and 17.9 mV at tt (the fast replica's source
+  as vcs slews at enable). The specification's own overstress row, at 0 mV, is met.
 - ``powerdown_stretch`` misses its 2 uA at fast_hot, as described above. It is a stretch goal.
-- ``model_sfdr`` and the five controller rows have no bench yet.
+
+The stress deck does not scan the controller's own kit cells, which run there as the Icarus view.
+In a scan of the first 120 ns of ``ctrl_cells`` at slow_cold, internal nodes of the kit's cells
+reached 1.95 V across a device at a 1.62 V supply. This is listed as open.
 
 Curves
 ------
 
-The figures are drawn by ``doc/plot_figures.py`` (``make figures``) from single runs of one bench at
-one corner each, and the layout by ``doc/plot_layout.py`` from the built GDS. The line at the foot
+The figures are drawn by ``doc/plot_figures.py`` from the run folders of a CI run (or of
+``make figures``, single runs of one bench at one corner each), the model's curves by
+``doc/sweeps.py`` from ``make sweeps``, and the layout by ``doc/plot_layout.py`` from the built GDS. The line at the foot
 of each figure names the bench, the corners, the commit and the date of its runs and what was
 simulated.
 
 .. figure:: figures/spectrum.png
 
    Spectrum of 64 held values of the 19.375 MHz, 0.8 Vpp differential tone at 40 MS/s. Runs of the
-   sfdr bench at tt, slow_cold and fast_hot, commit 2c8eb70, 2026-12-24, extracted sampler with the
-   clock driver, buffer and bias as schematics.
+   sfdr bench at tt, slow_cold and fast_hot, the CI run of commit eb05bf8, 2026-12-24, extracted
+   sampler with the clock driver, buffer and bias as schematics and the controller's gate netlist in
+   Icarus.
+
+.. figure:: figures/sfdr_frequency.png
+
+   SFDR of the behavioural model against input frequency at 0.8 Vpp differential, at the three
+   corners, with transistor points at tt. ``make sweeps`` on commit 4514dac, 2026-12-24, before the
+   controller was placed; the model is fitted at each corner from block runs on the extracted
+   sampler. The tables are in ``doc/sweeps.rst``.
+
+.. figure:: figures/sfdr_amplitude.png
+
+   SFDR of the behavioural model against amplitude near Nyquist, from the same run.
 
 .. figure:: figures/ron.png
 
    On-resistance of the switch against the input level at the end of track, both sides. Runs of the
-   ron bench at tt, slow_cold and fast_hot, commit 2c8eb70, 2026-12-24, extracted sampler with the
-   clock driver, buffer and bias as schematics.
+   ron bench at tt, slow_cold and fast_hot, the CI run of commit eb05bf8, 2026-12-24, extracted
+   sampler with the clock driver, buffer and bias as schematics and the controller's gate netlist in
+   Icarus.
 
 .. figure:: figures/noise.png
 
-   Differential output noise density in track mode at 125 C, from .noise. Runs of the noise bench
-   at tt, slow_cold and fast_hot with the temperature set to 125 C, commit 2c8eb70, 2026-12-24,
-   extracted sampler with the clock driver, buffer and bias as schematics.
+   Differential output noise density in track mode at 125 C, from .noise. Runs of the noise bench at
+   tt, slow_cold and fast_hot with the temperature set to 125 C, the CI run of commit eb05bf8,
+   2026-12-24, extracted sampler with the clock driver, buffer and bias as schematics and the
+   controller in its settled state.
 
 .. figure:: figures/wakeup.png
 
    Output common mode at the end of each hold after en rises from power-down, with the Nyquist tone
-   at the inputs. Runs of the wakeup bench at tt, slow_cold and fast_hot, commit 2c8eb70,
-   2026-12-24, extracted sampler with the clock driver, buffer and bias as schematics. The bench
-   has no controller yet, so ready is not drawn.
+   at the inputs. Runs of the wakeup bench at tt, slow_cold and fast_hot, the CI run of commit
+   eb05bf8, 2026-12-24, extracted sampler with the clock driver, buffer and bias as schematics and
+   the controller's gate netlist in Icarus. ready is drawn below the common mode, and the error from
+   the final value at the foot.
 
 .. figure:: figures/cmloop.png
 
    Loop gain of the replica common-mode loop. Runs of the cmloop bench at tt, slow_cold and
-   fast_hot, commit 2c8eb70, 2026-12-24, buffer and bias as schematics.
+   fast_hot, the CI run of commit eb05bf8, 2026-12-24, buffer and bias as schematics.
 
 .. figure:: figures/reith_sampler.png
 
-   The drawn sampler, 133.7 x 105.6 um, from ``layout/reith_sampler.tcl`` at commit 2c8eb70. The
-   two sides are mirrored about the centre line, and the sixteen hold units form a 4 x 4 common
-   centroid array inside a ring of dummies.
+   The drawn sampler, 133.7 x 105.6 um, from ``layout/reith_sampler.tcl`` at commit 2c8eb70. The two
+   sides are mirrored about the centre line, and the sixteen hold units form a 4 x 4 common centroid
+   array inside a ring of dummies.

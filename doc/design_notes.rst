@@ -457,6 +457,15 @@ Held values taken before the loop had settled
    70.5 dB with 400 ns more lead-in, because its first held values came while the common-mode loop
    was still settling. The sfdr and function benches now take their 64 held values after ready,
    the moment from which the SAR uses them.
+   The pedestal bench read its common-mode offset at 206 ns, and its 30 mismatch samples spread
+   from -316 to 101 mV. Three samples read the same -16.8 to -5.3 mV at 406, 806 and 1206 ns, so
+   the bench now runs to 406 ns.
+
+Two branch currents of one name
+   The stress deck saves every vector, and one output bridge for both run and ready put its two
+   branch currents into the raw file under one name. spicelib's reader refused the file ("field
+   occurs more than once"), which the old reader had let through. Each output now has its own
+   bridge.
 
 Wake-up error at slow_cold is a ripple
    The wakeup bench's 3.3 mV at slow_cold is a steady ripple of the output common mode with a

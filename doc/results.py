@@ -117,26 +117,40 @@ def netlists(run):
 ABOUT = {
     "sfdr_stretch": "SFDR as in the sfdr row, stretch goal",
     "powerdown_stretch": "supply current with en low, clk running, 125 C",
-    "ctrl_bench": "controller RTL, self-checking bench in Icarus, failures",
-    "ctrl_reset": "controller reset test in Icarus, unknown outputs",
+    "ctrl_bench": "controller RTL and gate netlist, self-checking bench in Icarus, failures",
+    "ctrl_reset": "controller RTL and gate netlist, reset test in Icarus, unknown outputs",
     "ctrl_routed": "controller through the stock OpenROAD flow, routing violations",
     "ctrl_slack_slow": "controller slack at the flow's slow corner, 5 % derate",
     "ctrl_slack_fast": "controller slack at the flow's fast corner, 5 % derate",
 }
 
-COMMAND_SOURCES = {"model": "model", "ctrl_sim": "controller RTL in Icarus", "ctrl_flow": "controller through the stock flow"}
+COMMAND_SOURCES = {"model": "model", "ctrl_sim": "controller RTL and gate netlist in Icarus", "ctrl_flow": "controller through the stock flow"}
 
 BLOCK_NAMES = {"reith_sampler": "sampler", "reith_clkgen": "clock driver", "reith_buffer": "buffer", "reith_bias": "bias",
                "reith_ctrl": "controller"}
 
 
+def controller_view(run, names):
+    """Which of the controller's three views a run held: Icarus, the kit's extracted cells, or the settled state."""
+    if "reith_ctrl" not in names:
+        return None
+    names.remove("reith_ctrl")
+    deck = (run / "run.sp").read_text()
+    if "d_cosim" in deck:
+        return "controller's gate netlist in Icarus"
+    if "sky130_fd_sc_hd__dfrtp" in deck:
+        return "controller as the kit's extracted cells"
+    return "controller's settled state"
+
+
 def describe(run):
     """The netlist of one run in words, as 'extracted sampler; schematic clock driver, buffer, bias'."""
-    words = []
+    words, controller = [], None
     for kind, names in zip(("extracted", "schematic"), netlists(run)):
+        controller = controller or controller_view(run, names)
         if names:
             words.append(kind + " " + ", ".join(BLOCK_NAMES[name] for name in names))
-    return "; ".join(words)
+    return "; ".join(words + ([controller] if controller else []))
 
 
 def run_source(folder, bench, entry):

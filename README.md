@@ -43,100 +43,116 @@ synchronises en to the clock and raises ready once the outputs have settled. The
 en is asynchronous. reith_ctrl synchronises it on the falling clk edge with two flops into run,
 which starts the clock driver, so sampling starts at the second falling edge after en rises at any
 phase. ready rises 31 falling edges later, twice the slowest settling of the output common mode to
-10 mV (378 ns at slow_cold), which puts it 0.81 to 0.84 us after en. When en falls, run and ready
-fall within 2 ns, whether clk runs or not, because every flop is cleared asynchronously while en is
-low. The controller's flops are clocked through the kit's clock gate, enabled by en, so nothing in
-it toggles in power-down.
+10 mV (378 ns at slow_cold), which puts it 0.80 to 0.83 us after en by the phase of clk (0.819 us in
+the wakeup bench at every corner). When en falls, run and ready fall within 2 ns, whether clk runs
+or not, because every flop is cleared asynchronously while en is low. The controller's flops are
+clocked through the kit's clock gate, enabled by en, so nothing in it toggles in power-down.
+The SAR should take held values only while ready is high, and the sfdr and function benches read
+theirs after ready.
 
 ## Results
 
-The table below is written by `doc/results.py` from the folders of the CI run named under it. Every
-whole-circuit row runs on the extracted sampler (Magic's extraction of `layout/reith_sampler.tcl`,
-capacitance only) with the clock driver, buffer and bias as schematics (transistors with the kit's
-models, junction areas and the estimated wire loads outside the sampler). The row
-`sampler_ron_flatness` runs on the extracted sampler alone. Rows in `signoff/pending` are open; the
-verdict of each configuration is SIGNOFF OPEN (`reith`) and SIGNOFF PASS (`reith_sampler`).
+The table below is written by `doc/results.py` from the folders of the CI run named under it, and
+its netlist column from what each run simulated. Every whole-circuit row runs on the extracted
+sampler (Magic's extraction of `layout/reith_sampler.tcl`, capacitance only) with the clock driver,
+buffer and bias as schematics (transistors with the kit's models, junction areas and the estimated
+wire loads outside the sampler) and the controller in one of its three views. The row
+`sampler_ron_flatness` runs on the extracted sampler alone. The model rows come from the model
+bench, which fits the model and runs the transistor tone in the same bench; the controller's rows
+come from Icarus and the stock flow. Rows in `signoff/pending` are open; the verdict of each
+configuration is SIGNOFF OPEN (`reith`) and SIGNOFF PASS (`reith_sampler`).
 
-The run: `.ci/run` (`make check`) on a fresh clone of commit 7ad5a77, 2026-12-24, with the
+The run: `.ci/run` (`make check`) on a fresh clone of commit eb05bf8, 2026-12-24, with the
 distribution's python3 first on PATH and an empty HOME.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| held_gain_typical | 0.85 to 1 | 0.866 |  |  | extracted reith_sampler; others schematic | pass |
-| held_error | at most 2 mV | 1.850 mV | 3.169 mV | 1.118 mV | extracted reith_sampler; others schematic | open (signoff/pending) |
-| sfdr | at least 60 dB | 77.0 dB | 70.1 dB | 67.9 dB | extracted reith_sampler; others schematic | pass |
-| ron_flatness | at most 10 % | 3.447 % | 5.250 % | 2.122 % | extracted reith_sampler; others schematic | pass |
-| overstress | at least 0 mV | 17.8 mV | 35.5 mV | 27.2 mV | extracted reith_sampler; others schematic | pass |
-| pedestal_sigma | at most 3 mV, sigma of 30 samples | 0.047 mV |  |  | extracted reith_sampler; others schematic | pass |
-| wakeup_cm | at most 10 mV | 1.026 mV | 3.340 mV | 0.548 mV | extracted reith_sampler; others schematic | pass |
-| power | at most 3.6 mW | 1.868 mW |  |  | extracted reith_sampler; others schematic | pass |
-| noise | at most 200 uV | 128.2 uV (temp=125) | 115.7 uV (temp=125) | 141.2 uV (temp=125) | extracted reith_sampler; others schematic | pass |
-| model_sfdr | at most 3 dB | | | | no figure | open (signoff/pending) |
-| sfdr_stretch | at least 66 dB, stretch | 77.0 dB | 70.1 dB | 67.9 dB | extracted reith_sampler; others schematic | stretch, gates nothing |
-| powerdown_stretch | at most 2 uA, stretch | 0.702 uA (temp=125) | 0.105 uA (temp=125) | 6.739 uA (temp=125) | extracted reith_sampler; others schematic | stretch, gates nothing |
-| cm_loop_stability | at least 60 deg | 67.6 deg | 68.7 deg | 66.0 deg | extracted reith_sampler; others schematic | pass |
-| bias_startup | at most 1000 ns | 99.6 ns | 192.9 ns | 69.8 ns | extracted reith_sampler; others schematic | pass |
-| ctrl_bench | at most 0 | | | | no figure | open (signoff/pending) |
-| ctrl_reset | at most 0 | | | | no figure | open (signoff/pending) |
-| ctrl_routed | at most 0 | | | | no figure | open (signoff/pending) |
-| ctrl_slack_slow | at least 0 ns | | | | no figure | open (signoff/pending) |
-| ctrl_slack_fast | at least 0 ns | | | | no figure | open (signoff/pending) |
-| sfdr_fast_low_supply | at least 60 dB |  |  | 63.1 dB (vdd=1.62) | extracted reith_sampler; others schematic | pass |
-| overstress_target | at least 50 mV | 17.8 mV | 35.5 mV | 27.2 mV | extracted reith_sampler; others schematic | open (signoff/pending) |
-| pwell_forward_bias | at most 300 mV | 81.5 mV | 97.5 mV | 93.7 mV | extracted reith_sampler; others schematic | pass |
-| noise_operating_point | at least 0.8 | 0.847 (temp=125) | 0.860 (temp=125) | 0.830 (temp=125) | extracted reith_sampler; others schematic | pass |
-| cm_offset | -30 to 30 mV | -8.391 mV | -7.288 mV | -9.656 mV | extracted reith_sampler; others schematic | pass |
-| cm_offset_mismatch | -30 to 30 mV, 3sigma of 30 samples | -20.1 mV; 2.803 mV |  |  | extracted reith_sampler; others schematic | pass |
-| sampler_ron_flatness | at most 10 % | 3.898 % | 5.742 % | 2.572 % | extracted reith_sampler | pass |
+| held_gain_typical | 0.85 to 1 | 0.866 |  |  | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| held_error | at most 2 mV | 0.255 mV | 0.305 mV | 0.225 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| sfdr | at least 60 dB | 75.2 dB | 82.0 dB | 68.5 dB | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| ron_flatness | at most 10 % | 4.158 % | 5.829 % | 1.800 % | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| overstress | at least 0 mV | 17.9 mV | 3.930 mV | 31.8 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| pedestal_sigma | at most 3 mV, sigma of 30 samples | 0.055 mV |  |  | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| wakeup_cm | at most 10 mV | 1.028 mV | 3.344 mV | 0.543 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| power | at most 3.6 mW | 1.869 mW |  |  | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| noise | at most 200 uV | 128.2 uV (temp=125) | 115.7 uV (temp=125) | 141.2 uV (temp=125) | extracted sampler; schematic clock driver, buffer, bias; controller's settled state | pass |
+| model_sfdr | at most 3 dB | 0.559 dB |  |  | model | pass |
+| sfdr_stretch | at least 66 dB, stretch | 75.2 dB | 82.0 dB | 68.5 dB | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | stretch, gates nothing |
+| powerdown_stretch | at most 2 uA, stretch | 0.707 uA (temp=125) | 0.108 uA (temp=125) | 6.796 uA (temp=125) | extracted sampler; schematic clock driver, buffer, bias; controller as the kit's extracted cells | stretch, gates nothing |
+| cm_loop_stability | at least 60 deg | 67.6 deg | 68.7 deg | 66.0 deg | schematic bias, buffer | pass |
+| bias_startup | at most 1000 ns | 99.6 ns | 192.9 ns | 69.8 ns | schematic bias, buffer | pass |
+| ctrl_bench | at most 0 | 0.000 |  |  | controller RTL and gate netlist in Icarus | pass |
+| ctrl_reset | at most 0 | 0.000 |  |  | controller RTL and gate netlist in Icarus | pass |
+| ctrl_routed | at most 0 | 0.000 |  |  | controller through the stock flow | pass |
+| ctrl_slack_slow | at least 0 ns | 0.716 ns |  |  | controller through the stock flow | pass |
+| ctrl_slack_fast | at least 0 ns | 0.178 ns |  |  | controller through the stock flow | pass |
+| sfdr_fast_low_supply | at least 60 dB |  |  | 62.9 dB (vdd=1.62) | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| overstress_target | at least 50 mV | 17.9 mV | 3.930 mV | 31.8 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | open (signoff/pending) |
+| pwell_forward_bias | at most 300 mV | 80.1 mV | 96.7 mV | 91.7 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| noise_operating_point | at least 0.8 | 0.847 (temp=125) | 0.859 (temp=125) | 0.830 (temp=125) | extracted sampler; schematic clock driver, buffer, bias; controller's settled state | pass |
+| cm_offset | -30 to 30 mV | -8.393 mV | -7.287 mV | -9.655 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| cm_offset_mismatch | -30 to 30 mV, 3sigma of 30 samples | -18.8 mV; 1.964 mV |  |  | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| ready_delay | at most 1000 ns | 818.7 ns | 818.8 ns | 818.6 ns | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| ready_settled | at most 10 mV | 1.053 mV | 3.344 mV | 0.569 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
+| ctrl_cells_sequence | at most 0 | 0.000 | 0.000 | 0.000 | extracted sampler; schematic clock driver, buffer, bias; controller as the kit's extracted cells | pass |
+| ctrl_netlist_current | at most 0 | 0.000 |  |  | controller through the stock flow | pass |
+| model_sfdr_floor | at least 60 dB | 75.8 dB |  |  | model | pass |
+| sampler_ron_flatness | at most 10 % | 3.898 % | 5.742 % | 2.572 % | extracted sampler; schematic clock driver | pass |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
 fast_hot (ff, 1.98 V, 125 C, low resistors and capacitors). The noise and power-down rows run at
 125 C at each corner's process and supply, and `sfdr_fast_low_supply` at fast_hot with 1.62 V. The
-crossings beyond these corners are in `doc/crossings.rst`.
+crossings beyond these corners are in `doc/crossings.rst`, from runs before the controller was
+placed.
+
+Beside the noise row, the model's kT/C estimate of the hold and output nodes alone is 78.6 uV at tt
+(model bench, same run). The model gives 75.8 dB of SFDR at tt against 75.2 dB from the transistors
+in the same bench, and a Ron spread of 4.04 %. The controller's flow run took 81 s and gives 31
+cells. In `ctrl_cells`, run rises 1.01, 1.75 and 0.79 ns after its falling clk edge at tt,
+slow_cold and fast_hot, ready 1.03, 1.80 and 0.80 ns after its edge, and en low drops both within
+0.97, 1.55 and 0.76 ns.
 
 ### Overstress
 
 The overstress margin is vdd + 100 mV less the worst VGS, VGD, VDS or VGB of any device over the
 stress bench, which toggles en and drives a full-scale tone. The device that sets it:
 
-| Corner | Schematic sampler, before drawing | Extracted sampler (the run above) |
+| Corner | Extracted sampler, before the controller | With the controller (the run above) |
 |---|---|---|
-| tt | 28.6 mV, sampler xpgoff_n (VDS) | 17.8 mV, buffer xloop.xsr (VDS, fast replica source) |
-| slow_cold | 22.9 mV, clock driver xdel1an (VGS) | 35.5 mV, sampler xreldp2 (VGD, extracted as x33) |
-| fast_hot | 21.5 mV, sampler xpgoff_n (VDS) | 27.2 mV, buffer xloop.xsr (VDS) |
+| tt | 17.8 mV, buffer xloop.xsr (VDS, fast replica source) | 17.9 mV, buffer xloop.xsr (VDS) |
+| slow_cold | 35.5 mV, sampler xreldp2 (VGD, extracted as x33) | 3.9 mV, controller view's run buffer xrunbuf.x3 (VGS) |
+| fast_hot | 27.2 mV, buffer xloop.xsr (VDS) | 31.8 mV, buffer xloop.xsr (VDS) |
 
-The schematic column comes from single `signoff sim` runs of the stress bench after the clock
-driver's first repair, with the sampler as a schematic. Between the two columns the sampler's
-bottom-plate clamp and release node were repaired, the clock driver had its second round, and the
-buffer's OTA tail doubled, which kicks the fast replica's node below ground at enable. The margins at
-the crossings are in `doc/crossings.rst`.
-
-Our own target of 50 mV is not met yet and stands in `signoff/pending`.
+At slow_cold the margin is now set by the kit buffer through which the Icarus view's run leaves.
+The bridge's 0.1 ns edge lifts that buffer's first-stage node 96 mV above vdd. The stress deck
+runs the controller as its Icarus view, so the controller's own kit cells are not scanned; a scan of
+the first 120 ns of `ctrl_cells` at slow_cold read internal nodes of the kit's cells up to 1.95 V
+(VDS at 1.62 V), and that stands in `signoff/pending`. Our own target of 50 mV is not met yet and
+stands there too.
 
 ### Wire loads
 
 The drawn sampler carries its own wiring. reith_top still estimates the wires outside it: 16 fF on
-each hold net (about 120 um of metal 2 from the sampler's hold pins to the follower gates) and 30 fF
+each hold net (about 120 um of metal 2 from the sampler's hold pins to the follower gates), 30 fF
 on each of the four phase lines (about 250 um of metal 2 from the clock driver to both sides of the
-sampler). The clock driver, buffer and bias are not drawn yet, so their inner wiring is not counted.
+sampler), and 10 fF on run (about 80 um of metal 2 from the controller to the clock driver). The
+clock driver, buffer, bias and controller are not drawn yet, so their inner wiring is not counted.
 
 ### CI time
 
 | Configuration | Part | Time |
 |---|---|---|
-| everything | `.ci/run` from a fresh clone, venv included | 783 s |
-| reith | spec rows, three corners and 30 mismatch samples | 676 s |
-| reith | planted fault (swapped OTA inputs, cmloop at three corners) | 16 s |
-| reith_sampler | DRC 7 s, LVS 1 s, extraction 1 s, sampler_ron 63 s, planted fault 3 s | 75 s |
+| everything | `.ci/run` from a fresh clone, venv included | 1115 s |
+| reith | spec rows, three corners and 30 mismatch samples, the model bench, ctrl_sim, ctrl_flow and ctrl_cells | 867 s |
+| reith | planted faults (swapped OTA inputs, late ready, regular-VT followers) | 164 s |
+| reith_sampler | DRC 5 s, LVS 1 s, extraction 1 s, sampler_ron 52 s, planted fault 3 s | 62 s |
 
-These come from the run above, on 8 cores, which shared the machine with the crossings runs for its
-first few minutes. The stress run at slow_cold, the longest, took 384 s on the extracted sampler and
-678 s on the schematic sampler when the two ran side by side (one core each), so the drawn sampler
-shortened it rather than lengthening it.
+These come from the run above, on 8 cores with nothing else running. Within the reith spec rows,
+the longest runs were the stress bench (337 to 350 s a corner), ctrl_cells (242 to 364 s a corner,
+the controller as the kit's extracted cells) and the model bench (180 s at tt).
 
-The figures `doc/figures/spectrum.png`, `ron.png`, `wakeup.png` and `cmloop.png` are drawn by
-`doc/plot_figures.py` from the waveforms of the first landing's sign-off run (schematic sampler, three
-corners) and have not been redrawn from the extracted sampler's runs.
+The datasheet's figures are drawn by `doc/plot_figures.py` from the waveforms of the CI run named
+above, and the model's SFDR curves by `doc/sweeps.py` from `make sweeps`; each figure names its run.
 
 ![Held-value spectrum](doc/figures/spectrum.png)
 
