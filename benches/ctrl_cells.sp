@@ -15,7 +15,8 @@ iinn 0 inn {0.45 / 100}
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(en) v(vref) v(outp) v(outn) v(ready) v(xdut.run)
+* every node, for the terminal scan of the controller's cells
+save all
 tran 0.1n 1100n
 write ctrl_cells.raw
 .endc

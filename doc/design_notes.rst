@@ -337,6 +337,16 @@ Operating point cannot decide the controller's state
    ready follow en through the same kit buffers as the Icarus view), the state that every wake-up
    ends in, and reads 141.2 uV at fast_hot as before.
 
+Controller's own cells past the overstress limit
+   The stress bench runs the controller as its Icarus view, so no row looked at the controller's
+   own transistors. A terminal scan of the first 120 ns of the ctrl_cells deck at slow_cold, with
+   the kit's extracted cells, read -231 mV against vdd + 100 mV: an internal node of the kit's
+   xnor2_1 put 1.95 V across a device at a 1.62 V supply, and the flow's port buffer
+   clkdlybuf4s15_1 read -84 mV when its input had a 0.1 ns edge. These are the kit's cells as the
+   flow placed them, with their extracted coupling, and nothing in the controller has been changed
+   for it yet. The ctrl_cells deck now scans every device of the controller over its whole run, and
+   the row ``ctrl_cells_overstress`` holds the margin to 0 mV.
+
 Controller leakage in power-down
    With the controller's extracted cells in the powerdown deck, the supply current at fast_hot and
    125 C rose from 6.74 to 8.00 uA. The clock gate keeps the flops still, so the 1.26 uA is the

@@ -199,6 +199,13 @@ def ctrl_cells(plot, args):
         moments = sampling.last(moments, 2, "ends of hold after ready")
         common = sampling.at(plot.scale, (plot["outp"] + plot["outn"]) / 2 - plot["vref"], moments)
         figures["ready_cm_mv"] = float(np.mean(common)) * 1e3
+
+    # overstress of the controller's own cells, which the stress bench holds as its Icarus view
+    devices = [device for device in stress.devices(args.netlist) if device.name.startswith("xdut.xctrl.")]
+    extremes = stress.terminal_extremes(plot, devices)
+    worst = stress.worst(extremes)
+    print(f"ctrl_cells worst device: {worst.device} {worst.pair} {worst.volts:.4f} V at {worst.time * 1e9:.3f} ns")
+    figures["margin_mv"] = stress.margin_mv(extremes, vdd)
     return figures
 
 

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -214,22 +216,43 @@ def controller_record(ready_count, run_late=0.0):
                   "v(outp)": output, "v(outn)": output, "v(vref)": np.full(time.size, 1.2)}
 
 
+CTRL_NETLIST = pathlib.Path(__file__).parent / "cases" / "ctrl_cells_netlist.sp"
+
+
+def controller_columns(time, columns):
+    """The nodes of tests/cases/ctrl_cells_netlist.sp: the controller's gate drives run from clk."""
+    return {**columns, "v(xdut.phase)": VDD - columns["v(xdut.run)"]}
+
+
 def test_ctrl_cells_finds_no_miss_in_a_correct_sequence(tmp_path, capsys):
     time, columns = controller_record(ready_count=5)
-    write_transient(tmp_path / "ctrl_cells.raw", time, **columns)
-    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 5)
+    write_transient(tmp_path / "ctrl_cells.raw", time, **controller_columns(time, columns))
+    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 5, "--netlist", CTRL_NETLIST)
     assert code == 0
     assert values["misses"] == 0
     assert values["run_rises"] == 2
     assert values["run_ns"] == pytest.approx(0.3, abs=0.06)
     assert values["drop_ns"] == pytest.approx(0.3, abs=0.06)
     assert values["ready_cm_mv"] == pytest.approx(-10.0, abs=1e-6)
+    assert values["margin_mv"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_ctrl_cells_scans_only_the_controller(tmp_path, capsys):
+    time, columns = controller_record(ready_count=5)
+    columns = controller_columns(time, columns)
+    # a run line kicked 50 mV past vdd stresses the controller's gate; the clock driver's output does not count
+    columns["v(xdut.run)"] = columns["v(xdut.run)"] + np.where(np.abs(time - 100e-9) < 0.1e-9, 0.05, 0.0)
+    columns["v(xdut.phase)"] = columns["v(xdut.phase)"] + np.where(np.abs(time - 200e-9) < 0.1e-9, 0.5, 0.0)
+    write_transient(tmp_path / "ctrl_cells.raw", time, **columns)
+    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 5, "--netlist", CTRL_NETLIST)
+    assert code == 0
+    assert values["margin_mv"] == pytest.approx(50.0, abs=1e-6)
 
 
 def test_ctrl_cells_counts_a_late_run_and_a_wrong_count(tmp_path, capsys):
     time, columns = controller_record(ready_count=5, run_late=PERIOD)
-    write_transient(tmp_path / "ctrl_cells.raw", time, **columns)
-    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 4)
+    write_transient(tmp_path / "ctrl_cells.raw", time, **controller_columns(time, columns))
+    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 4, "--netlist", CTRL_NETLIST)
     assert code == 0
     assert values["misses"] >= 2
 
