@@ -12,8 +12,8 @@ ien 0 en pwl(0 0 1n 0 1.1n {vdd / 50})
 iinp 0 inp sin({0.45 / 100} {0.2 / 100} 1.875meg 0 0 10)
 iinn 0 inn sin({0.45 / 100} {-0.2 / 100} 1.875meg 0 0 10)
 
-* The 64 held values come after ready, which rises by 0.84 us. Before it the common-mode loop is
-* still settling: held values from 181 ns on read 72.7 dB of SFDR at tt, and from 581 ns 76.0 dB.
+* The 64 held values come after ready, which rises by 0.84 us, because the common-mode loop is still
+* settling before it (the sfdr bench read 72.7 dB at tt from 181 ns on, and 76.0 dB from 581 ns).
 .control
 set num_threads=1
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)

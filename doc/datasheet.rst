@@ -194,10 +194,10 @@ The rows that are not met yet are these:
   node the bridge's 0.1 ns edge lifts 96 mV above vdd, and 17.9 mV at tt (the fast replica's source
   as vcs slews at enable). The specification's own overstress row, at 0 mV, is met.
 - ``powerdown_stretch`` misses its 2 uA at fast_hot, as described above. It is a stretch goal.
-
-The stress deck does not scan the controller's own kit cells, which run there as the Icarus view.
-In a scan of the first 120 ns of ``ctrl_cells`` at slow_cold, internal nodes of the kit's cells
-reached 1.95 V across a device at a 1.62 V supply. This is listed as open.
+- ``ctrl_cells_overstress`` holds the controller's own extracted cells, which the stress deck runs
+  as the Icarus view, to the same margin over the ``ctrl_cells`` deck. It reads -378.6, -384.0 and
+  -201.7 mV at tt, slow_cold and fast_hot: internal nodes of the kit's mux2i_1 and a31o_2 go past
+  the supply as en falls, 2.10 V across a device at a 1.62 V supply at slow_cold.
 
 Curves
 ------

@@ -345,7 +345,9 @@ Controller's own cells past the overstress limit
    clkdlybuf4s15_1 read -84 mV when its input had a 0.1 ns edge. These are the kit's cells as the
    flow placed them, with their extracted coupling, and nothing in the controller has been changed
    for it yet. The ctrl_cells deck now scans every device of the controller over its whole run, and
-   the row ``ctrl_cells_overstress`` holds the margin to 0 mV.
+   the row ``ctrl_cells_overstress`` holds the margin to 0 mV. Over the whole deck it reads -378.6,
+   -384.0 and -201.7 mV at tt, slow_cold and fast_hot, worst as en falls and clears the flops
+   (mux2i_1 and a31o_2 internal nodes). The row stands open.
 
 Controller leakage in power-down
    With the controller's extracted cells in the powerdown deck, the supply current at fast_hot and

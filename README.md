@@ -62,7 +62,7 @@ bench, which fits the model and runs the transistor tone in the same bench; the 
 come from Icarus and the stock flow. Rows in `signoff/pending` are open; the verdict of each
 configuration is SIGNOFF OPEN (`reith`) and SIGNOFF PASS (`reith_sampler`).
 
-The run: `.ci/run` (`make check`) on a fresh clone of commit eb05bf8, 2026-12-24, with the
+The run: `.ci/run` (`make check`) on a fresh clone of commit c8f1775, 2026-12-25, with the
 distribution's python3 first on PATH and an empty HOME.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
@@ -95,6 +95,7 @@ distribution's python3 first on PATH and an empty HOME.
 | ready_delay | at most 1000 ns | 818.7 ns | 818.8 ns | 818.6 ns | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
 | ready_settled | at most 10 mV | 1.053 mV | 3.344 mV | 0.569 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
 | ctrl_cells_sequence | at most 0 | 0.000 | 0.000 | 0.000 | extracted sampler; schematic clock driver, buffer, bias; controller as the kit's extracted cells | pass |
+| ctrl_cells_overstress | at least 0 mV | -378.6 mV | -384.0 mV | -201.7 mV | extracted sampler; schematic clock driver, buffer, bias; controller as the kit's extracted cells | open (signoff/pending) |
 | ctrl_netlist_current | at most 0 | 0.000 |  |  | controller through the stock flow | pass |
 | model_sfdr_floor | at least 60 dB | 75.8 dB |  |  | model | pass |
 | sampler_ron_flatness | at most 10 % | 3.898 % | 5.742 % | 2.572 % | extracted sampler; schematic clock driver | pass |
@@ -125,10 +126,11 @@ stress bench, which toggles en and drives a full-scale tone. The device that set
 
 At slow_cold the margin is now set by the kit buffer through which the Icarus view's run leaves.
 The bridge's 0.1 ns edge lifts that buffer's first-stage node 96 mV above vdd. The stress deck
-runs the controller as its Icarus view, so the controller's own kit cells are not scanned; a scan of
-the first 120 ns of `ctrl_cells` at slow_cold read internal nodes of the kit's cells up to 1.95 V
-(VDS at 1.62 V), and that stands in `signoff/pending`. Our own target of 50 mV is not met yet and
-stands there too.
+runs the controller as its Icarus view, so the row `ctrl_cells_overstress` scans the controller's
+own extracted cells over the `ctrl_cells` deck. It reads -378.6, -384.0 and -201.7 mV at tt,
+slow_cold and fast_hot, set by internal nodes of the kit's mux2i_1 (2.10 V across a device at
+1.62 V, as en falls with clk stopped) and a31o_2 (as en falls with clk high). Both that row and our
+own target of 50 mV stand in `signoff/pending`.
 
 ### Wire loads
 
@@ -142,14 +144,14 @@ clock driver, buffer, bias and controller are not drawn yet, so their inner wiri
 
 | Configuration | Part | Time |
 |---|---|---|
-| everything | `.ci/run` from a fresh clone, venv included | 1115 s |
-| reith | spec rows, three corners and 30 mismatch samples, the model bench, ctrl_sim, ctrl_flow and ctrl_cells | 867 s |
-| reith | planted faults (swapped OTA inputs, late ready, regular-VT followers) | 164 s |
-| reith_sampler | DRC 5 s, LVS 1 s, extraction 1 s, sampler_ron 52 s, planted fault 3 s | 62 s |
+| everything | `.ci/run` from a fresh clone, venv included | 1389 s |
+| reith | spec rows, three corners and 30 mismatch samples, the model bench, ctrl_sim, ctrl_flow and ctrl_cells | 1053 s |
+| reith | planted faults (swapped OTA inputs, late ready, regular-VT followers) | 224 s |
+| reith_sampler | DRC 8 s, LVS 2 s, extraction 2 s, sampler_ron 72 s, planted fault 4 s | 88 s |
 
 These come from the run above, on 8 cores with nothing else running. Within the reith spec rows,
-the longest runs were the stress bench (337 to 350 s a corner), ctrl_cells (242 to 364 s a corner,
-the controller as the kit's extracted cells) and the model bench (180 s at tt).
+the longest runs were ctrl_cells (279 to 414 s a corner, the controller as the kit's extracted cells
+with every node saved for the terminal scan), the stress bench and the model bench.
 
 The datasheet's figures are drawn by `doc/plot_figures.py` from the waveforms of the CI run named
 above, and the model's SFDR curves by `doc/sweeps.py` from `make sweeps`; each figure names its run.
