@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import fit, loop, ron, sampling, spectrum, stress, waveform
+from . import edge, fit, loop, ron, sampling, spectrum, stress, waveform
 
 SAMPLE_HZ = 40e6
 
@@ -96,6 +96,21 @@ def stress_bench(plot, args):
     print(f"stress worst device: {worst.device} {worst.pair} {worst.volts:.4f} V at {worst.time * 1e9:.3f} ns")
     print(f"stress largest p-well forward bias: {forward.device} {forward.pair} {forward.volts * 1e3:.1f} mV at {forward.time * 1e9:.3f} ns")
     return {"margin_mv": stress.margin_mv(extremes, vdd), "forward_mv": forward.volts * 1e3, "devices": sum(bool(item.polarity) for item in devices)}
+
+
+def edge_bench(plot, args):
+    vdd = _supply(plot)
+    found = []
+    for side in ("p", "n"):
+        found += edge.sampling_edges(plot.scale, plot["clk"], vdd, side, plot[f"xdut.xsampler.gate_{side}"], plot[f"in{side}"],
+                                     plot[f"xdut.xsampler.well_{side}"], plot["xdut.phi2"])
+    edge.check_levels(found, ("p", "n"), args.levels, args.edges)
+    first = min(found, key=lambda item: item.lead)
+    farthest = max(found, key=lambda item: item.offset)
+    print(f"edge least lead: side {first.side}, input {first.level:.3f} V, clk edge at {first.clock * 1e9:.3f} ns, {first.lead * 1e12:.1f} ps")
+    print(f"edge largest well offset: side {farthest.side}, input {farthest.level:.3f} V, clk edge at {farthest.clock * 1e9:.3f} ns, "
+          f"{farthest.offset * 1e3:.1f} mV")
+    return {"well_lead_ps": first.lead * 1e12, "well_offset_mv": farthest.offset * 1e3, "edges": len(found)}
 
 
 def pedestal(plot, args):
@@ -244,7 +259,7 @@ def cmloop(plots, args):
 
 
 BENCHES = {"function": (function, "Transient"), "sfdr": (sfdr, "Transient"), "ron": (ron_bench, "Transient"),
-           "stress": (stress_bench, "Transient"), "pedestal": (pedestal, "Transient"), "wakeup": (wakeup, "Transient"),
+           "stress": (stress_bench, "Transient"), "edge": (edge_bench, "Transient"), "pedestal": (pedestal, "Transient"), "wakeup": (wakeup, "Transient"),
            "startup": (startup, "Transient"), "cmloop": (cmloop, "AC"), "ctrl_cells": (ctrl_cells, "Transient")}
 # benches whose measure takes every run of its kind in the file, in order
 EVERY_RUN = {"cmloop"}
@@ -266,6 +281,8 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=10e-3, help="wakeup: settling band for settle_ns, V")
     parser.add_argument("--ready-count", type=int, default=31, help="ctrl_cells: falling edges from run to ready")
     parser.add_argument("--within", type=float, default=3e-9, help="ctrl_cells: an edge counts if it comes this soon, s")
+    parser.add_argument("--levels", type=float, nargs=2, default=(0.25, 0.65), help="edge: the two input levels of each side, V")
+    parser.add_argument("--edges", type=int, default=2, help="edge: sampling edges needed at each level of each side")
     parser.add_argument("--window", type=float, default=50e-9, help="startup: the final value is the mean of this last span, s")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
