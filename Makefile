@@ -41,7 +41,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# typical SFDR from the schematic, one run
+# SFDR at tt, with the extracted sampler, and at 1.62 V for the project's own row
 sfdr: venv layout ctrl
 	signoff sim signoff/reith.toml sfdr --corner tt
 
@@ -86,6 +86,10 @@ figures: venv layout ctrl
 # Controller. ctrl writes the gate-level Verilog view of ip/reith_ctrl.spice and compiles it for
 # the decks' d_cosim; ctrl-netlist runs the flow again and types its netlist out into ip/.
 KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+# d_cosim runs the compiled controller with the Icarus runtime that ngspice was built with, which
+# refuses files from another version, and an older iverilog may come first on PATH. Compile with the
+# Icarus installed beside ngspice.
+ICARUS = $(dir $(shell command -v ngspice))
 FLOW_NETLIST := build/flow/results/sky130hd/reith_ctrl/base/6_final.v
 
 .PHONY: ctrl ctrl-netlist ctrl-sim ctrl-flow
@@ -98,7 +102,8 @@ build/ctrl/reith_ctrl.v: ip/reith_ctrl.spice flow/ctrl_netlist.py | venv
 	mv $@.part $@
 
 build/ctrl/reith_ctrl.vvp: build/ctrl/reith_ctrl.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s reith_ctrl -o $@ $< \
+	@test -x "$(ICARUS)iverilog" || { echo "ctrl: no iverilog beside ngspice ($(or $(ICARUS),ngspice is not on PATH))"; exit 1; }
+	$(ICARUS)iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s reith_ctrl -o $@ $< \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 ctrl-netlist: venv

@@ -1,12 +1,11 @@
 * REITH function: 1.875 MHz, 0.8 Vpp differential at 0.45 V common mode, 40 MS/s, 64 held values
 .include fixture.spice
 .include ctrl_cosim.spice
+.include enable.spice
 .param vdd=1.8
 
 * clk: 40 MHz, 0.1 ns edges, high is track
 iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n)
-* en rises at 1 ns, so that the controller starts cleared
-ien 0 en pwl(0 0 1n 0 1.1n {vdd / 50})
 
 * three cycles in 64 samples
 iinp 0 inp sin({0.45 / 100} {0.2 / 100} 1.875meg 0 0 10)

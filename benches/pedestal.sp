@@ -1,13 +1,12 @@
 * REITH pedestal: both inputs at 0.45 V, differential output step at the sampling edge, under mismatch
 .include fixture.spice
 .include ctrl_cosim.spice
+.include enable.spice
 .param vdd=1.8
 .param mc_mm_switch=1
 
 * clk: 40 MHz, 0.1 ns edges, high is track
 iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n)
-* en rises at 1 ns, so that the controller starts cleared
-ien 0 en pwl(0 0 1n 0 1.1n {vdd / 50})
 iinp 0 inp {0.45 / 100}
 iinn 0 inn {0.45 / 100}
 

@@ -1,12 +1,11 @@
 * REITH power: 40 MS/s with the 19.375 MHz full-scale tone into 0.5 pF a side, supply current over 20 cycles
 .include fixture.spice
 .include ctrl_cosim.spice
+.include enable.spice
 .param vdd=1.8
 
 * clk: 40 MHz, 0.1 ns edges, high is track
 iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n)
-* en rises at 1 ns, so that the controller starts cleared
-ien 0 en pwl(0 0 1n 0 1.1n {vdd / 50})
 iinp 0 inp sin({0.45 / 100} {0.2 / 100} 19.375meg 0 0 30)
 iinn 0 inn sin({0.45 / 100} {-0.2 / 100} 19.375meg 0 0 30)
 

@@ -1,13 +1,12 @@
 * REITH ron: DC inputs 0.25 to 0.65 V a side, plus and minus 100 uA into each hold node at the end of track
 .include fixture.spice
 .include ctrl_cosim.spice
+.include enable.spice
 .param vdd=1.8
 .option reltol=1e-5
 
 * clk: 40 MHz, 0.1 ns edges, high is track
 iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n)
-* en rises at 1 ns, so that the controller starts cleared
-ien 0 en pwl(0 0 1n 0 1.1n {vdd / 50})
 
 * nine levels from 0.25 to 0.65 V into 100 ohm, four clock cycles each, stepped as track starts
 iinp 0 inp pwl(0 2.5m 155.3n 2.5m 155.4n 3.0m 255.3n 3.0m 255.4n 3.5m 355.3n 3.5m 355.4n 4.0m 455.3n 4.0m 455.4n 4.5m

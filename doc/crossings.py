@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Writes doc/crossings.rst from the runs that `make crossings` leaves under build/crossings."""
 
-import csv
 import pathlib
 import re
 import sys
 import tomllib
+
+import results
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -23,20 +24,22 @@ def corners():
 
 def rows(folder):
     """[(row, value, unit, netlist, limit, status)] of one corner's run, from signoff's own tables."""
-    values, table = folder / "spec" / "values.csv", folder / "spec" / "table.md"
-    if not values.is_file() or not table.is_file():
-        raise CrossingError(f"{folder}: no spec/values.csv or spec/table.md, so the run did not finish")
-    with values.open() as handle:
-        found = list(csv.DictReader(handle))
+    table = folder / "spec" / "table.md"
+    if not table.is_file():
+        raise CrossingError(f"{folder}: no spec/table.md, so the run did not finish")
+    try:
+        found = results.figures(folder, corners=[folder.name])
+    except results.ResultsError as error:
+        raise CrossingError(str(error)) from None
     lines = [line for line in table.read_text().splitlines() if line.startswith("|")][2:]
     cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
     if len(cells) != len(found):
         raise CrossingError(f"{table}: {len(cells)} rows in the table and {len(found)} figures in values.csv")
     result = []
     for figure, cell in zip(found, cells):
-        if abs(float(cell[2]) - float(figure["value"])) > 1e-3 * max(1.0, abs(float(figure["value"]))):
+        if abs(float(cell[2]) - figure["value"]) > 1e-3 * max(1.0, abs(figure["value"])):
             raise CrossingError(f"{table}: row {figure['row']} reads {cell[2]} in the table and {figure['value']} in values.csv")
-        result.append((figure["row"], float(figure["value"]), figure["unit"], figure["netlist"], cell[1], cell[7]))
+        result.append((figure["row"], figure["value"], figure["unit"], figure["netlist"], cell[1], cell[7]))
     return result
 
 

@@ -128,7 +128,7 @@ def wakeup_figure(runs, figure):
     panels = figure.subplots(len(ratios), 1, gridspec_kw={"height_ratios": ratios})
     common_axes, error_axes = panels[0], panels[-1]
     for corner, plot in zip(CORNERS, plots):
-        vdd = post._supply(plot)
+        vdd = post.supply(plot)
         start = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)[0]
         moments = np.asarray(sampling.end_of_hold(plot.scale, plot["clk"], vdd, after=start))
         moments = moments[moments <= start + WAKEUP.final]
@@ -161,8 +161,8 @@ def spectrum_figure(runs, figure):
     folders = [runs.find("sfdr", corner) for corner in CORNERS]
     for offset, (corner, folder) in zip((-0.2, 0.0, 0.2), zip(CORNERS, folders)):
         plot = transient(folder, "sfdr")
-        pairs = post._pairs(plot, post._supply(plot), 64)
-        values = post._differential(plot, "outp", "outn", pairs[:, 1])
+        pairs = post.hold_pairs(plot, post.supply(plot), 64)
+        values = post.differential(plot, "outp", "outn", pairs[:, 1])
         power = spectrum.power_bins(values)
         found = spectrum.sfdr(values, 31)
         relative = 10 * np.log10(np.maximum(power / power[31], 1e-14))

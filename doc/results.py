@@ -54,12 +54,27 @@ def pending():
     return {(key.split(":")[0], key.split(":")[2]) for key in keys if key.count(":") == 2}
 
 
+def figures(folder, corners=CORNERS):
+    """The figures of a run's spec/values.csv, each with the corner and condition of its place split out."""
+    values = folder / "spec" / "values.csv"
+    if not values.is_file():
+        raise ResultsError(f"{folder}: no spec/values.csv, so the run did not finish")
+    found = []
+    with values.open() as handle:
+        for record in csv.DictReader(handle):
+            corner, _, condition = record["where"].split(",")[0].partition(" ")
+            if corner not in corners:
+                raise ResultsError(f"{values}: row {record['row']} is at an unknown corner {record['where']!r}")
+            found.append({**record, "value": float(record["value"]), "corner": corner, "condition": condition.strip()})
+    return found
+
+
 def judged(folder):
-    """{row: status} from a run's report, and its table of figures."""
-    report, values = folder / "report.json", folder / "spec" / "values.csv"
-    if not report.is_file() or not values.is_file():
-        raise ResultsError(f"{folder}: no report.json or spec/values.csv, so the run did not finish")
-    return {item["name"]: item["status"] for item in json.loads(report.read_text())["checks"]["spec"]["items"]}, values
+    """{row: status} from a run's report, and its figures."""
+    report = folder / "report.json"
+    if not report.is_file():
+        raise ResultsError(f"{folder}: no report.json, so the run did not finish")
+    return {item["name"]: item["status"] for item in json.loads(report.read_text())["checks"]["spec"]["items"]}, figures(folder)
 
 
 def table(folder):
@@ -68,16 +83,11 @@ def table(folder):
     status.update({row: "open (signoff/pending)" for config, row in pending() if config == name and row in status})
     specs, benches = entries_of(f"signoff/{name}.toml"), entries_of(f"signoff/{name}.toml", "bench")
     found = {}
-    with values.open() as handle:
-        for record in csv.DictReader(handle):
-            place = record["where"].split(",")[0]
-            corner, _, condition = place.partition(" ")
-            condition = condition.strip()
-            if corner not in CORNERS:
-                raise ResultsError(f"{values}: row {record['row']} is at an unknown corner {record['where']!r}")
-            cell = figure(record["value"], record["unit"]) + (f" ({condition})" if condition else "")
-            cells = found.setdefault(record["row"], {})
-            cells[corner] = f"{cells[corner]}; {cell}" if corner in cells else cell
+    for record in values:
+        corner, condition = record["corner"], record["condition"]
+        cell = figure(record["value"], record["unit"]) + (f" ({condition})" if condition else "")
+        cells = found.setdefault(record["row"], {})
+        cells[corner] = f"{cells[corner]}; {cell}" if corner in cells else cell
     lines = []
     for row, spec in specs.items():
         cells = found.get(row)
@@ -136,10 +146,15 @@ def controller_view(run, names):
         return None
     names.remove("reith_ctrl")
     deck = (run / "run.sp").read_text()
-    if "d_cosim" in deck:
-        return "controller's gate netlist in Icarus"
-    if "sky130_fd_sc_hd__dfrtp" in deck:
+    body = re.search(r"^\.subckt reith_ctrl .*?^\.ends", deck, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ResultsError(f"{run}: run.sp holds no reith_ctrl subcircuit")
+    # the Icarus and settled views hold kit output buffers only
+    cells = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", body.group(0), re.IGNORECASE | re.MULTILINE))
+    if cells - {"sky130_fd_sc_hd__buf_2"}:
         return "controller as the kit's extracted cells"
+    if "d_cosim" in body.group(0):
+        return "controller's gate netlist in Icarus"
     return "controller's settled state"
 
 
@@ -171,13 +186,8 @@ def datasheet_rows(folder):
     config = f"signoff/{name}.toml"
     specs, benches = entries_of(config), entries_of(config, "bench")
     found = {}
-    with values.open() as handle:
-        for record in csv.DictReader(handle):
-            corner, _, condition = record["where"].split(",")[0].partition(" ")
-            if corner not in CORNERS:
-                raise ResultsError(f"{values}: row {record['row']} is at an unknown corner {record['where']!r}")
-            found.setdefault(record["row"], {}).setdefault(corner, []).append((float(record["value"]), record["unit"],
-                                                                              condition.strip()))
+    for record in values:
+        found.setdefault(record["row"], {}).setdefault(record["corner"], []).append((record["value"], record["unit"], record["condition"]))
     rows = []
     for row, spec in specs.items():
         bench = spec["figure"].split(".")[0]

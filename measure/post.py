@@ -15,12 +15,12 @@ from . import edge, fit, loop, ron, sampling, spectrum, stress, waveform
 SAMPLE_HZ = 40e6
 
 
-def _supply(plot):
+def supply(plot):
     """The supply of the run, from the vdd node, which a bench feeds from an ideal source."""
     return float(np.median(plot["vdd"]))
 
 
-def _pairs(plot, vdd, count):
+def hold_pairs(plot, vdd, count):
     """The last count (end of track, end of hold) pairs: each sampling edge with the hold that follows it."""
     falls = sampling.crossings(plot.scale, plot["clk"], vdd / 2, rising=False)
     rises = sampling.crossings(plot.scale, plot["clk"], vdd / 2, rising=True)
@@ -34,28 +34,28 @@ def _pairs(plot, vdd, count):
     return np.asarray(pairs[-count:])
 
 
-def _differential(plot, plus, minus, moments):
+def differential(plot, plus, minus, moments):
     return sampling.at(plot.scale, plot[plus] - plot[minus], moments)
 
 
 def function(plot, args):
-    vdd = _supply(plot)
-    pairs = _pairs(plot, vdd, args.count)
-    held = _differential(plot, "outp", "outn", pairs[:, 1])
-    inputs = _differential(plot, "inp", "inn", pairs[:, 0])
+    vdd = supply(plot)
+    pairs = hold_pairs(plot, vdd, args.count)
+    held = differential(plot, "outp", "outn", pairs[:, 1])
+    inputs = differential(plot, "inp", "inn", pairs[:, 0])
     # The clock edge and the switch's kick ripple the input pins by about 0.1 mV within a few ns of the
     # sampling edge. Take the slope 5 ns either side, because a 0.1 ns difference read that ripple as slope,
     # and the fitted delay of up to 3 ns turned it into millivolts of held error.
     step = 5e-9
-    slopes = (_differential(plot, "inp", "inn", pairs[:, 0] + step) - _differential(plot, "inp", "inn", pairs[:, 0] - step)) / (2 * step)
+    slopes = (differential(plot, "inp", "inn", pairs[:, 0] + step) - differential(plot, "inp", "inn", pairs[:, 0] - step)) / (2 * step)
     line = fit.line(held, inputs, slopes)
     return {"gain": line.gain, "error_mv": line.error * 1e3, "offset_mv": line.offset * 1e3, "delay_ps": line.delay * 1e12}
 
 
 def sfdr(plot, args):
-    vdd = _supply(plot)
-    pairs = _pairs(plot, vdd, args.count)
-    held = _differential(plot, "outp", "outn", pairs[:, 1])
+    vdd = supply(plot)
+    pairs = hold_pairs(plot, vdd, args.count)
+    held = differential(plot, "outp", "outn", pairs[:, 1])
     tone = spectrum.coherent_bin(args.tone, SAMPLE_HZ, args.count)
     found = spectrum.sfdr(held, tone)
     if int(np.argmax(spectrum.power_bins(held)[1:]) + 1) != tone:
@@ -66,7 +66,7 @@ def sfdr(plot, args):
 
 def ron_side(plot, side, after, source_ohms, resolution):
     """{open-circuit input level: Ron} of one side, from the test current at each end of track after a time."""
-    vdd = _supply(plot)
+    vdd = supply(plot)
     moments = np.asarray(sampling.end_of_track(plot.scale, plot["clk"], vdd, after=after))
     if moments.size < 4:
         raise sampling.SamplingError(f"the record holds {moments.size} ends of track after {after:g} s")
@@ -88,7 +88,7 @@ def ron_bench(plot, args):
 
 
 def stress_bench(plot, args):
-    vdd = _supply(plot)
+    vdd = supply(plot)
     devices = stress.devices(args.netlist)
     extremes = stress.terminal_extremes(plot, devices)
     worst = stress.worst(extremes)
@@ -99,7 +99,7 @@ def stress_bench(plot, args):
 
 
 def edge_bench(plot, args):
-    vdd = _supply(plot)
+    vdd = supply(plot)
     found = []
     for side in ("p", "n"):
         found += edge.sampling_edges(plot.scale, plot["clk"], vdd, side, plot[f"xdut.xsampler.gate_{side}"], plot[f"in{side}"],
@@ -114,15 +114,15 @@ def edge_bench(plot, args):
 
 
 def pedestal(plot, args):
-    vdd = _supply(plot)
-    pairs = _pairs(plot, vdd, args.count)
-    steps = _differential(plot, "outp", "outn", pairs[:, 1]) - _differential(plot, "outp", "outn", pairs[:, 0])
+    vdd = supply(plot)
+    pairs = hold_pairs(plot, vdd, args.count)
+    steps = differential(plot, "outp", "outn", pairs[:, 1]) - differential(plot, "outp", "outn", pairs[:, 0])
     common = sampling.at(plot.scale, (plot["outp"] + plot["outn"]) / 2 - plot["vref"], pairs[:, 1])
     return {"diff_mv": float(np.mean(steps)) * 1e3, "diff_spread_mv": float(np.ptp(steps)) * 1e3, "cm_offset_mv": float(np.mean(common)) * 1e3}
 
 
 def wakeup(plot, args):
-    vdd = _supply(plot)
+    vdd = supply(plot)
     enabled = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)
     if enabled.size != 1:
         raise sampling.SamplingError(f"en rises {enabled.size} times in the record, and the bench needs exactly one")
@@ -156,7 +156,7 @@ def wakeup(plot, args):
 
 def ctrl_cells(plot, args):
     """Run and ready against clk and en: each edge must come on the edge that the controller's count gives."""
-    vdd = _supply(plot)
+    vdd = supply(plot)
     clock_falls = sampling.crossings(plot.scale, plot["clk"], vdd / 2, rising=False)
     en_rises = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)
     en_falls = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=False)
@@ -225,7 +225,7 @@ def ctrl_cells(plot, args):
 
 
 def startup(plot, args):
-    vdd = _supply(plot)
+    vdd = supply(plot)
     enabled = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)
     if enabled.size != 1:
         raise sampling.SamplingError(f"en rises {enabled.size} times in the record, and the bench needs exactly one")

@@ -93,7 +93,8 @@ def _plot(path, entry):
             raise WaveformError(f"{path}: the {name}'s {variable} holds {values.size} of {entry.nPoints} points")
         if not np.all(np.isfinite(values)):
             raise WaveformError(f"{path}: the {name} holds values that are not finite")
-        data[variable] = values.astype(complex) if complex_values else values.astype(float)
+        # no copy where the reader's array is already of the type, which matters for the stress deck's record
+        data[variable] = np.asarray(values, dtype=complex if complex_values else float)
 
     # the scale of a complex plot is written with a zero imaginary part
     scale = data[variables[0]]

@@ -60,8 +60,6 @@ def sampler_body():
 .option reltol=1e-5
 
 iclk 0 clk pulse(0 {{vdd / 50}} 5n 0.1n 0.1n 12.4n 25n)
-* en rises at 1 ns, so that the controller starts cleared
-ien 0 en pwl(0 0 1n 0 1.1n {{vdd / 50}})
 
 * differential DC levels, stepped in the middle of a hold phase, so that the step shows the hold node's feedthrough
 iinp 0 inp {_pwl(+1)}
@@ -102,7 +100,7 @@ def read_transient(path, stop):
 
 
 def sampler_side(plot, side):
-    vdd = float(np.median(plot["vdd"]))
+    vdd = post.supply(plot)
     falls = sampling.crossings(plot.scale, plot["clk"], vdd / 2, rising=False)
     cycles = np.round((falls - FIRST_FALL) / PERIOD).astype(int)
     if np.any(np.abs(falls - FIRST_FALL - cycles * PERIOD) > 1e-9):
@@ -249,9 +247,9 @@ class ToneRun:
 def read_tone(path, stop, tone_hz, count=64):
     plot = read_transient(path, stop)
     figures = post.sfdr(plot, argparse.Namespace(count=count, tone=tone_hz))
-    vdd = float(np.median(plot["vdd"]))
-    pairs = post._pairs(plot, vdd, count)
-    output = post._differential(plot, "outp", "outn", pairs[:, 1])
-    hold = post._differential(plot, "xdut.hold_p", "xdut.hold_n", pairs[:, 1])
+    vdd = post.supply(plot)
+    pairs = post.hold_pairs(plot, vdd, count)
+    output = post.differential(plot, "outp", "outn", pairs[:, 1])
+    hold = post.differential(plot, "xdut.hold_p", "xdut.hold_n", pairs[:, 1])
     tone = spectrum.coherent_bin(tone_hz, SAMPLE_HZ, count)
     return ToneRun(output, hold, figures["sfdr_db"], spectrum.sfdr(hold, tone).sfdr_db, int(figures["spur_bin"]))
