@@ -1,20 +1,29 @@
-* REITH stress: full-scale 19.375 MHz tone, en toggled while clk is low, a few ps steps, every terminal voltage
+* REITH stress: the controller as the kit's extracted cells, full-scale 19.375 MHz tone, en rising with clk low and high, falling with clk high, low and stopped, a pulse shorter than a period, every terminal voltage
 .include fixture.spice
-.include ctrl_cosim.spice
+.include ../ip/reith_ctrl.spice
 .param vdd=1.8
-* peak voltages need small steps, not the fine tolerance that held values need
+* Peak voltages need small steps, not the fine tolerance that held values need. On the first 160 ns
+* at slow_cold a 15 ps step limit read every block's worst terminal voltage within 1.5 mV of a 4 ps
+* limit, in a third of the time.
 .option reltol=1e-3
 
-* clk: 40 MHz, 0.1 ns edges, high is track
-iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n)
-ien 0 en pwl(0 0 2n 0 2.1n {vdd / 50} 170.5n {vdd / 50} 170.6n 0 220.5n 0 220.6n {vdd / 50})
+* clk: 40 MHz, 0.1 ns edges, high is track; 43 cycles, then held low from 1067.6 ns
+iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n 43)
+
+* en rises with clk low at 20 ns (run at 67.55 ns, ready at 842.55 ns) and falls with clk high at
+* 860 ns; a 15 ns pulse from 878 ns over the falling edge at 892.55 ns; rises with clk high at 910 ns
+* and falls with clk low at 975 ns, one count after run; rises with clk low at 995 ns and falls at
+* 1085 ns, one count after run, with the clock stopped
+ien 0 en pwl(0 0 20n 0 20.1n {vdd / 50} 860n {vdd / 50} 860.1n 0 878n 0 878.1n {vdd / 50} 893n {vdd / 50} 893.1n 0
++ 910n 0 910.1n {vdd / 50} 975n {vdd / 50} 975.1n 0 995n 0 995.1n {vdd / 50} 1085n {vdd / 50} 1085.1n 0)
 iinp 0 inp sin({0.45 / 100} {0.2 / 100} 19.375meg 0 0 30)
 iinn 0 inn sin({0.45 / 100} {-0.2 / 100} 19.375meg 0 0 30)
 
 .control
 set num_threads=1
+* every node, for the terminal scan
 save all
-tran 2p 306n 0 4p
+tran 2p 1115n 0 15p
 write stress.raw
 .endc
 .end

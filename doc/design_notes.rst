@@ -160,6 +160,16 @@ Clock driver, second round
    now keeps at least 53 mV at the three corners and the three crossings, and the gap is 0.324 to
    0.580 ns. phi1_b now rises only 42 ps before phi2 at slow_cold and 23 ps at ss, -40 C, 1.98 V.
 
+Well grounded before the switch opens
+   The edge bench (DC inputs of 0.25 and 0.65 V on each side, four sampling edges) shows phi2,
+   which turns on xwellgnd, rising through 0.5 V before the main switch's gate has fallen through
+   the input + 0.5 V at every corner. The lead reads -83.1 ps at tt, -140.6 ps at slow_cold,
+   -48.5 ps at fast_hot and -118.3 ps at ss, -40 C, 1.98 V (one ``signoff sim`` run each,
+   extracted sampler, schematic clock driver, controller in Icarus). At that moment the well is
+   already 51, 84, 46 and 144 mV below its input, so the switch opens with a body bias that
+   depends on the input. The rows ``well_open`` and ``well_open_high_supply`` hold the lead to at
+   least 50 ps, and they fail on this clock driver.
+
 Bias and buffer
 ~~~~~~~~~~~~~~~
 
@@ -349,6 +359,74 @@ Controller's own cells past the overstress limit
    -384.0 and -201.7 mV at tt, slow_cold and fast_hot, worst as en falls and clears the flops
    (mux2i_1 and a31o_2 internal nodes). The row stands open.
 
+Overstress scanned on a stand-in for the controller
+   The stress bench ran the controller as its Icarus view, so the locked overstress row scanned
+   the view's kit output buffers, which the product does not hold, and never the controller's own
+   cells. At slow_cold its 3.9 mV came from such a buffer driven by the bridge's ideal edge. The
+   ctrl_cells deck ran the controller's cells but scanned only those. The two decks are now one
+   stress deck: the whole macro with the controller as the kit's extracted cells, the full-scale
+   tone, and every mode change of both (en rising with clk low and high, falling with clk high after
+   ready, falling with clk low and rising again with the tone, a pulse shorter than a period over a
+   falling edge, falling with the clock stopped), with every device scanned. It prints the
+   controller's sequence misses as well. ``ctrl_cells_overstress`` has gone, since the locked row
+   now sees those devices.
+
+Stress deck's step limit
+   Terminal voltages peak within about 4 ns of a clk or en edge, and the charge trapped in the
+   controller's cells makes their peaks sharp. The step limit was chosen on the deck's first
+   160 ns at slow_cold, with en falling with clk high at 110 ns and a 15 ns pulse over the
+   falling edge at 142.55 ns, run once at each limit (schematic clock driver, buffer and bias,
+   extracted sampler, the controller's extracted cells, six simulations sharing eight cores):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step limit
+        - Time points
+        - Run time
+        - Worst device, V
+        - Largest change of a block's worst
+      * - 4 ps
+        - 42,015
+        - 474 s
+        - 2.1240 (controller)
+        - reference
+      * - 10 ps
+        - 16,928
+        - 200 s
+        - 2.1231
+        - 1.1 mV
+      * - 15 ps
+        - 11,241
+        - 139 s
+        - 2.1242
+        - 1.5 mV
+      * - 20 ps
+        - 8,387
+        - 103 s
+        - 2.1171
+        - 6.9 mV
+      * - 100 ps
+        - 1,786
+        - 29 s
+        - 1.9923
+        - 132 mV
+
+   The worst device outside the controller (xsampler.x33, 1.6845 V at 4 ps) moved by at most
+   0.7 mV down to 20 ps. At 100 ps the controller's worst read 132 mV low, and single trapped-charge
+   peaks up to 258 mV low. Fine steps only within 3.5 ns of each clk edge and 4 ns of each en edge (a 12.5 GHz
+   XSPICE square wave setting breakpoints, 100 ps elsewhere) read within 1.8 mV but took as many
+   time points as 15 ps throughout, because the clock has an edge every 12.5 ns. The deck uses
+   15 ps. Individual devices away from the worst can still differ by up to 39 mV at 15 ps.
+
+Shortened stress deck missed the controller's worst state
+   To save time, one version of the merged deck let en fall with clk low just after ready and
+   stopped the clock on the edge that raised run, 1005 ns in all. At slow_cold it read -304.4 mV,
+   set by a31o_2 as en fell after ready, against -389.6 mV from a version in which en fell with clk
+   low one count after run (mux2i_1, 2.109 V at 1.62 V). The state of the counter when en clears it
+   decides which stack traps charge. The deck keeps the ctrl_cells deck's states: en falls with clk
+   high after ready, and with clk low and with the clock stopped each one count after run.
+
 Controller leakage in power-down
    With the controller's extracted cells in the powerdown deck, the supply current at fast_hot and
    125 C rose from 6.74 to 8.00 uA. The clock gate keeps the flops still, so the 1.26 uA is the
@@ -501,6 +579,26 @@ A positive-feedback loop latched in the loop-gain run
    operating point where the loop must balance, through an inductor on vcs that opens above a few
    hertz, so a wrong wiring reads a margin near -100 degrees.
 
+Edge bench too slow at a 4 ps step limit
+   The first edge deck ran its 145 ns at a 4 ps step limit and took 390 s at tt (54,000 time
+   points). At 100 ps it took 7 s and read the same lead within 1 ps, but the well offset 19 mV
+   high, because the well leaves the input at about 3 mV/ps just as the gate crosses. The deck now
+   keeps 100 ps and sets a breakpoint every 20 ps from 0.45 to 4.45 ns after each sampling edge,
+   with a 25 GHz XSPICE square wave that drives nothing, so ngspice steps about 4 ps there. The
+   lead then reads -83.1 ps as with 4 ps throughout, the offset 51.1 mV against 50.3 mV, and a run
+   takes 20 to 47 s. The measurement fails where a crossing lies between points more than 10 ps
+   apart.
+
+Input level read after the switch opened
+   The edge measurement first read each edge's input level at the gate crossing and found no edge
+   with its input at 0.25 V: the opening kicks the input pin about 30 mV down through the 100 ohm
+   source. The level is now read at the falling clk edge, and the well offset still against the
+   pin at the crossing.
+
+Edge record ending before the last opening
+   At slow_cold the gate of the last sampling edge (142.55 ns) fell through the input + 0.5 V after
+   the record's end at 145 ns, and the measurement failed, as it must. The deck now runs to 148 ns.
+
 Set-up
 ~~~~~~
 
@@ -510,3 +608,10 @@ pip refused by the distribution's Python
    with that python3 first on PATH. The Makefile now builds a virtual environment under build/ from
    the pinned requirements and runs the measurement code with its Python, and CI installs the venv
    package by apt where ``python3 -m venv`` is missing.
+
+Icarus 12 first on PATH
+   With /usr/bin first on PATH, ``make sfdr`` compiled the controller with the distribution's
+   Icarus 12, and every deck with the Icarus view stopped with "VVP input file 12.0 can not be run
+   with run time version 13.0", because ngspice's d_cosim carries the runtime of the Icarus 13
+   installed beside it. The Makefile now compiles with the iverilog beside ngspice, as CI does.
+   ``make sfdr`` with /usr/bin first on PATH and an empty HOME then read 75.2 dB at tt.

@@ -94,8 +94,14 @@ def stress_bench(plot, args):
     worst = stress.worst(extremes)
     forward = stress.forward_bias(plot, devices)
     print(f"stress worst device: {worst.device} {worst.pair} {worst.volts:.4f} V at {worst.time * 1e9:.3f} ns")
+    analog = [item for item in extremes if not item.device.startswith("xdut.xctrl.")]
+    if analog and len(analog) < len(extremes):
+        other = stress.worst(analog)
+        print(f"stress worst device outside the controller: {other.device} {other.pair} {other.volts:.4f} V at {other.time * 1e9:.3f} ns")
     print(f"stress largest p-well forward bias: {forward.device} {forward.pair} {forward.volts * 1e3:.1f} mV at {forward.time * 1e9:.3f} ns")
-    return {"margin_mv": stress.margin_mv(extremes, vdd), "forward_mv": forward.volts * 1e3, "devices": sum(bool(item.polarity) for item in devices)}
+    figures = {"margin_mv": stress.margin_mv(extremes, vdd), "forward_mv": forward.volts * 1e3, "devices": sum(bool(item.polarity) for item in devices)}
+    figures.update(controller_sequence(plot, vdd, args.ready_count, args.within))
+    return figures
 
 
 def edge_bench(plot, args):
@@ -154,9 +160,8 @@ def wakeup(plot, args):
             "ready_error_mv": float(after_ready.max()) * 1e3}
 
 
-def ctrl_cells(plot, args):
+def controller_sequence(plot, vdd, ready_count, within):
     """Run and ready against clk and en: each edge must come on the edge that the controller's count gives."""
-    vdd = supply(plot)
     clock_falls = sampling.crossings(plot.scale, plot["clk"], vdd / 2, rising=False)
     en_rises = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=True)
     en_falls = sampling.crossings(plot.scale, plot["en"], vdd / 2, rising=False)
@@ -170,12 +175,12 @@ def ctrl_cells(plot, args):
         return float(later[count - 1]) if later.size >= count else None
 
     def near(found, expected):
-        return [float(moment - expected) for moment in found if expected is not None and 0 <= moment - expected < args.within]
+        return [float(moment - expected) for moment in found if expected is not None and 0 <= moment - expected < within]
 
     # run rises on the second falling edge after en, where en then stays high for two edges
     misses = 0
     run_delays, ready_delays, drop_delays = [], [], []
-    expected_runs = 0
+    expected_runs = expected_readies = 0
     for rise in en_rises:
         fall = en_falls[en_falls > rise]
         second = next_fall(rise, 2)
@@ -185,8 +190,9 @@ def ctrl_cells(plot, args):
         found = near(run_rises, second)
         misses += len(found) != 1
         run_delays += found
-        ready_edge = next_fall(second, args.ready_count)
+        ready_edge = next_fall(second, ready_count)
         if ready_edge is not None and (not fall.size or fall[0] > ready_edge):
+            expected_readies += 1
             found = near(ready_rises, ready_edge)
             misses += len(found) != 1
             ready_delays += found
@@ -203,24 +209,14 @@ def ctrl_cells(plot, args):
                 drop_delays += found
     if expected_runs == 0:
         raise sampling.SamplingError("en never stays high for two falling clk edges, so the record tests nothing")
+    if expected_readies == 0:
+        raise sampling.SamplingError(f"en never stays high for {ready_count} falling clk edges after run, so the record tests no ready")
     figures = {"misses": misses, "run_rises": run_rises.size}
 
-    # delays of the edges that came, and the output common mode at the first two ends of hold after ready
+    # delays of the edges that came
     for name, delays in (("run_ns", run_delays), ("ready_ns", ready_delays), ("drop_ns", drop_delays)):
         if delays:
             figures[name] = max(delays) * 1e9
-    if ready_rises.size:
-        moments = sampling.end_of_hold(plot.scale, plot["clk"], vdd, after=float(ready_rises[0]))[:2]
-        moments = sampling.last(moments, 2, "ends of hold after ready")
-        common = sampling.at(plot.scale, (plot["outp"] + plot["outn"]) / 2 - plot["vref"], moments)
-        figures["ready_cm_mv"] = float(np.mean(common)) * 1e3
-
-    # overstress of the controller's own cells, which the stress bench holds as its Icarus view
-    devices = [device for device in stress.devices(args.netlist) if device.name.startswith("xdut.xctrl.")]
-    extremes = stress.terminal_extremes(plot, devices)
-    worst = stress.worst(extremes)
-    print(f"ctrl_cells worst device: {worst.device} {worst.pair} {worst.volts:.4f} V at {worst.time * 1e9:.3f} ns")
-    figures["margin_mv"] = stress.margin_mv(extremes, vdd)
     return figures
 
 
@@ -259,8 +255,8 @@ def cmloop(plots, args):
 
 
 BENCHES = {"function": (function, "Transient"), "sfdr": (sfdr, "Transient"), "ron": (ron_bench, "Transient"),
-           "stress": (stress_bench, "Transient"), "edge": (edge_bench, "Transient"), "pedestal": (pedestal, "Transient"), "wakeup": (wakeup, "Transient"),
-           "startup": (startup, "Transient"), "cmloop": (cmloop, "AC"), "ctrl_cells": (ctrl_cells, "Transient")}
+           "stress": (stress_bench, "Transient"), "edge": (edge_bench, "Transient"), "pedestal": (pedestal, "Transient"),
+           "wakeup": (wakeup, "Transient"), "startup": (startup, "Transient"), "cmloop": (cmloop, "AC")}
 # benches whose measure takes every run of its kind in the file, in order
 EVERY_RUN = {"cmloop"}
 
@@ -279,8 +275,8 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=2e-6, help="wakeup: the row holds samples from this long after en, s")
     parser.add_argument("--final", type=float, default=4e-6, help="wakeup: the final value is taken up to this long after en, s")
     parser.add_argument("--band", type=float, default=10e-3, help="wakeup: settling band for settle_ns, V")
-    parser.add_argument("--ready-count", type=int, default=31, help="ctrl_cells: falling edges from run to ready")
-    parser.add_argument("--within", type=float, default=3e-9, help="ctrl_cells: an edge counts if it comes this soon, s")
+    parser.add_argument("--ready-count", type=int, default=31, help="stress: falling edges from run to ready")
+    parser.add_argument("--within", type=float, default=3e-9, help="stress: a run or ready edge counts if it comes this soon, s")
     parser.add_argument("--levels", type=float, nargs=2, default=(0.25, 0.65), help="edge: the two input levels of each side, V")
     parser.add_argument("--edges", type=int, default=2, help="edge: sampling edges needed at each level of each side")
     parser.add_argument("--window", type=float, default=50e-9, help="startup: the final value is the mean of this last span, s")

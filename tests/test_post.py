@@ -216,45 +216,62 @@ def controller_record(ready_count, run_late=0.0):
                   "v(outp)": output, "v(outn)": output, "v(vref)": np.full(time.size, 1.2)}
 
 
-CTRL_NETLIST = pathlib.Path(__file__).parent / "cases" / "ctrl_cells_netlist.sp"
+MACRO_NETLIST = pathlib.Path(__file__).parent / "cases" / "macro_netlist.sp"
 
 
-def controller_columns(time, columns):
-    """The nodes of tests/cases/ctrl_cells_netlist.sp: the controller's gate drives run from clk."""
-    return {**columns, "v(xdut.phase)": VDD - columns["v(xdut.run)"]}
+def macro_columns(time, columns, kicks=()):
+    """The nodes of tests/cases/macro_netlist.sp: the controller's gate drives run from clk, the clock
+    driver's gate drives the switch's gate from run, and the switch's well sits 0.1 V below its input.
+    kicks: (node, volts, moment) spikes of 0.2 ns added on top."""
+    found = {**columns, "v(xdut.phase)": VDD - columns["v(xdut.run)"], "v(inp)": np.full(time.size, 0.45),
+             "v(xdut.hold)": np.full(time.size, 0.45), "v(xdut.well)": np.full(time.size, 0.35)}
+    for node, volts, moment in kicks:
+        found[node] = found[node] + np.where(np.abs(time - moment) < 0.1e-9, volts, 0.0)
+    return found
 
 
-def test_ctrl_cells_finds_no_miss_in_a_correct_sequence(tmp_path, capsys):
+def test_stress_finds_no_miss_in_a_correct_sequence(tmp_path, capsys):
     time, columns = controller_record(ready_count=5)
-    write_transient(tmp_path / "ctrl_cells.raw", time, **controller_columns(time, columns))
-    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 5, "--netlist", CTRL_NETLIST)
+    write_transient(tmp_path / "stress.raw", time, **macro_columns(time, columns))
+    code, values, _ = run(capsys, "stress", "--dir", tmp_path, "--ready-count", 5, "--netlist", MACRO_NETLIST)
     assert code == 0
     assert values["misses"] == 0
     assert values["run_rises"] == 2
     assert values["run_ns"] == pytest.approx(0.3, abs=0.06)
     assert values["drop_ns"] == pytest.approx(0.3, abs=0.06)
-    assert values["ready_cm_mv"] == pytest.approx(-10.0, abs=1e-6)
     assert values["margin_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert values["forward_mv"] == pytest.approx(-100.0, abs=1e-6)
+    assert values["devices"] == 5
 
 
-def test_ctrl_cells_scans_only_the_controller(tmp_path, capsys):
+@pytest.mark.parametrize("worse", ["xctrl", "xclkgen"])
+def test_stress_scans_the_controller_and_the_analog_blocks_in_either_order(tmp_path, capsys, worse):
+    # clk past vdd stresses the controller's gate alone, phase past vdd the clock driver's gate
     time, columns = controller_record(ready_count=5)
-    columns = controller_columns(time, columns)
-    # a run line kicked 50 mV past vdd stresses the controller's gate; the clock driver's output does not count
-    columns["v(xdut.run)"] = columns["v(xdut.run)"] + np.where(np.abs(time - 100e-9) < 0.1e-9, 0.05, 0.0)
-    columns["v(xdut.phase)"] = columns["v(xdut.phase)"] + np.where(np.abs(time - 200e-9) < 0.1e-9, 0.5, 0.0)
-    write_transient(tmp_path / "ctrl_cells.raw", time, **columns)
-    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 5, "--netlist", CTRL_NETLIST)
-    assert code == 0
-    assert values["margin_mv"] == pytest.approx(50.0, abs=1e-6)
+    clock_kick, phase_kick = (0.08, 0.05) if worse == "xctrl" else (0.05, 0.08)
+    write_transient(tmp_path / "stress.raw", time, **macro_columns(time, columns, [("v(clk)", clock_kick, 105e-9),
+                                                                                    ("v(xdut.phase)", phase_kick, 335e-9)]))
+    assert post.main(["stress", "--dir", str(tmp_path), "--ready-count", "5", "--netlist", str(MACRO_NETLIST)]) == 0
+    out = capsys.readouterr().out
+    assert "margin_mv = 20\n" in out
+    assert f"stress worst device: xdut.{worse}.xn " in out
 
 
-def test_ctrl_cells_counts_a_late_run_and_a_wrong_count(tmp_path, capsys):
+def test_stress_counts_a_late_run_and_a_wrong_count(tmp_path, capsys):
     time, columns = controller_record(ready_count=5, run_late=PERIOD)
-    write_transient(tmp_path / "ctrl_cells.raw", time, **controller_columns(time, columns))
-    code, values, _ = run(capsys, "ctrl_cells", "--dir", tmp_path, "--ready-count", 4, "--netlist", CTRL_NETLIST)
+    write_transient(tmp_path / "stress.raw", time, **macro_columns(time, columns))
+    code, values, _ = run(capsys, "stress", "--dir", tmp_path, "--ready-count", 4, "--netlist", MACRO_NETLIST)
     assert code == 0
     assert values["misses"] >= 2
+
+
+def test_stress_without_a_ready_to_check_fails(tmp_path, capsys):
+    time, columns = controller_record(ready_count=5)
+    write_transient(tmp_path / "stress.raw", time, **macro_columns(time, columns))
+    code, values, err = run(capsys, "stress", "--dir", tmp_path, "--ready-count", 40, "--netlist", MACRO_NETLIST)
+    assert code == 1
+    assert values == {}
+    assert "ready" in err
 
 
 def function_record(path, planted, sampling_delay=2e-9, gain=0.9):
