@@ -17,7 +17,7 @@ iinn 0 inn pwl(0 {0.65 / 100} 100n {0.65 / 100} 100.1n {0.25 / 100})
 * Steps of a few ps only where they are needed: from 0.45 to 4.45 ns after each sampling edge a
 * 25 GHz square wave, which drives nothing, sets a breakpoint every 20 ps, and ngspice then steps
 * about 4 ps. Elsewhere the step limit is 100 ps. A step limit of 4 ps over the whole run read the
-* same lead within 0.1 ps and took ten times as long.
+* same lead within 0.1 ps and took fifteen times as long.
 vwindow window 0 pulse(0 1 68n 10p 10p 4n 25n)
 afine window fine fine_steps
 .model fine_steps square(cntl_array=[0 0.4 0.6 1] freq_array=[1e6 1e6 25e9 25e9] out_low=0 out_high=1 rise_time=1p fall_time=1p)

@@ -3,8 +3,8 @@
 .include ../ip/reith_ctrl.spice
 .param vdd=1.8
 * Peak voltages need small steps, not the fine tolerance that held values need. On the first 160 ns
-* at slow_cold a 15 ps step limit read every block's worst terminal voltage within 1.5 mV of a 4 ps
-* limit, in a third of the time.
+* at slow_cold a 20 ps step limit read every block's worst terminal voltage within 7 mV of a 4 ps
+* limit in a fifth of the time, and over the whole deck the margin within 4 mV of 15 ps.
 .option reltol=1e-3
 
 * clk: 40 MHz, 0.1 ns edges, high is track; 43 cycles, then held low from 1067.6 ns
@@ -23,7 +23,7 @@ iinn 0 inn sin({0.45 / 100} {-0.2 / 100} 19.375meg 0 0 30)
 set num_threads=1
 * every node, for the terminal scan
 save all
-tran 2p 1115n 0 15p
+tran 2p 1115n 0 20p
 write stress.raw
 .endc
 .end

@@ -412,12 +412,23 @@ Stress deck's step limit
         - 1.9923
         - 132 mV
 
-   The worst device outside the controller (xsampler.x33, 1.6845 V at 4 ps) moved by at most
-   0.7 mV down to 20 ps. At 100 ps the controller's worst read 132 mV low, and single trapped-charge
-   peaks up to 258 mV low. Fine steps only within 3.5 ns of each clk edge and 4 ns of each en edge (a 12.5 GHz
-   XSPICE square wave setting breakpoints, 100 ps elsewhere) read within 1.8 mV but took as many
-   time points as 15 ps throughout, because the clock has an edge every 12.5 ns. The deck uses
-   15 ps. Individual devices away from the worst can still differ by up to 39 mV at 15 ps.
+   The worst device outside the controller (xsampler.x33, 1.6845 V at 4 ps) moved by at most 0.7 mV
+   down to 20 ps. At 100 ps the controller's worst read 132 mV low, and single trapped-charge peaks up
+   to 258 mV low. Fine steps only within 3.5 ns of each clk edge and 4 ns of each en edge (a 12.5 GHz
+   XSPICE square wave setting breakpoints, 100 ps elsewhere) read within 1.8 mV but took as many time
+   points as 15 ps throughout, because the clock has an edge every 12.5 ns.
+
+   The whole deck (1115 ns, a record of about 1.4 GB) at 15 ps took 1169 s at tt, 1194 s at
+   slow_cold and 767 s at fast_hot with four to six simulations sharing the eight cores, against
+   300 to 450 s for the old stress deck and 279 to 414 s for ctrl_cells in CI, which made it too
+   slow for CI's budget. At 20 ps it took 886 s at slow_cold and read the margin 3.6 mV higher
+   (-388.2 against -391.8 mV) and the worst device outside the controller 0.2 mV lower, so the
+   deck uses 20 ps. It then took 859 s at tt, 868 s at slow_cold and 730 s at fast_hot under the
+   same load, and read the margin at -373.0, -388.2 and -201.7 mV, set by the controller's mux2i_1
+   as en falls with the clock stopped (tt, slow_cold) and its a31o_2 as en falls with clk high
+   after ready (fast_hot). Outside the controller the worst devices keep 18.0 mV
+   (xbuffer.xloop.xsr), 36.1 mV (xsampler.x33) and 32.2 mV (xbuffer.xloop.xsr). The sequence shows
+   no miss at any corner.
 
 Shortened stress deck missed the controller's worst state
    To save time, one version of the merged deck let en fall with clk low just after ready and
