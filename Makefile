@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 
-.PHONY: check test signoff pending sfdr venv crossings layout figures sweeps
+.PHONY: check test signoff pending sfdr venv crossings layout figures sweeps cell-stress
 
 check: test signoff pending
 
@@ -111,6 +111,21 @@ ctrl-sim: venv
 
 ctrl-flow: venv
 	$(PYTHON) flow/ctrl_flow.py
+
+# Each kit cell of the controller alone, driven through the input sequences that the controller gives
+# it, at the three corners, outside CI. Two corners run at once; doc/cell_stress.rst is written from
+# the runs, failures too.
+cell-stress: venv
+	rm -rf build/cell_stress
+	mkdir -p build/cell_stress
+	echo "$$(git describe --always --dirty) $$(date -u +%F) ip/reith_ctrl.spice" > build/cell_stress/run.txt
+	$(PYTHON) flow/cell_stress.py deck
+	signoff sim benches/cell_stress.toml cell_stress --corner tt --out build/cell_stress/tt -j 1 > build/cell_stress/tt.log 2>&1 & \
+	signoff sim benches/cell_stress.toml cell_stress --corner slow_cold --out build/cell_stress/slow_cold -j 1 \
+		> build/cell_stress/slow_cold.log 2>&1; wait
+	signoff sim benches/cell_stress.toml cell_stress --corner fast_hot --out build/cell_stress/fast_hot -j 1 \
+		> build/cell_stress/fast_hot.log 2>&1
+	$(PYTHON) flow/cell_stress.py table build/cell_stress > doc/cell_stress.rst
 
 # The model's SFDR over input frequency and amplitude at the three corners, with transistor points at
 # tt, outside CI. Each corner runs in turn with two ngspice runs at once; doc/sweeps.rst and its two

@@ -18,6 +18,7 @@ FLOW_INPUTS = [
     "flow/config.mk",
     "flow/reith_ctrl.sdc",
     "flow/pre_cts.tcl",
+    "flow/post_cts.tcl",
     "flow/corners.tcl",
 ]
 
@@ -143,8 +144,8 @@ def write_spice(final_v):
 
 # SPICE to gate Verilog
 
-def write_verilog(spice):
-    pins = kit_pins()
+def read_instances(spice, pins):
+    """The cells of ip/reith_ctrl.spice as (name, cell, nodes) in the kit's pin order."""
     subckt = None
     instances = []
     for line in Path(spice).read_text().splitlines():
@@ -164,17 +165,25 @@ def write_verilog(spice):
     if not instances:
         raise NetlistError(f"{spice} has no cells")
 
-    nets = set()
-    body = []
+    cells = []
     for words in instances:
         name, nodes, cell = words[0][1:], words[1:-1], words[-1]
         if cell not in pins or len(pins[cell]) != len(nodes):
             raise NetlistError(f"{words[0]}: {len(nodes)} nodes do not fit {cell}")
+        cells.append((name, cell, nodes))
+    return cells
+
+
+def write_verilog(spice):
+    pins = kit_pins()
+    nets = set()
+    body = []
+    for name, cell, nodes in read_instances(spice, pins):
         connections = []
         for pin, node in zip(pins[cell], nodes):
             if pin in SUPPLY:
                 if node != SUPPLY[pin]:
-                    raise NetlistError(f"{words[0]}: {pin} is on {node}, not {SUPPLY[pin]}")
+                    raise NetlistError(f"X{name}: {pin} is on {node}, not {SUPPLY[pin]}")
             elif not node.startswith(f"open_{name}_"):
                 connections.append(f".{pin}({node})")
                 nets.add(node)

@@ -16,3 +16,6 @@ set_false_path -from [get_ports en]
 # run gates the clock driver, so it must settle while clk is low, before the next rising edge
 set_output_delay 2.5 -clock clk [get_ports {run ready}]
 set_load 0.01 [get_ports {run ready}]
+
+# The ripple counter's generated clocks are created once the clock tree is built (flow/post_cts.tcl),
+# because the tree builder crashes on them.

@@ -1,8 +1,9 @@
 // Wake-up controller of the track-and-hold. en is synchronised by two flops on the falling clock
-// edge into run, which lets the clock driver run, and a counter then raises ready COUNT falling
-// edges later and holds it. While en is low every flop is cleared asynchronously, so run and ready
-// drop at once even when the clock is stopped. The flops leave reset while clk is high, and the
-// clock gate keeps their clocks still in power-down.
+// edge into run, which lets the clock driver run, and ready rises 31 falling edges after run and
+// holds. The edges are counted by a ripple counter of toggling flops and inverters, so no gate in the
+// controller has two inputs that switch together. While en is low every flop is cleared
+// asynchronously, so run and ready drop at once even when the clock is stopped. The flops leave reset
+// while clk is high, and the clock gate keeps their clocks still in power-down.
 
 module reith_ctrl #(
     parameter int COUNT = 31
@@ -13,7 +14,11 @@ module reith_ctrl #(
     output ready
 );
 
-    localparam int WIDTH = $clog2(COUNT + 1);
+    // the counter below wraps after 2 ** STAGES edges
+    localparam int STAGES = 5;
+
+    if (2 ** STAGES != COUNT + 1)
+        $error("the ripple counter counts 2 ** STAGES = COUNT + 1 edges");
 
     // clock gate on the inverted clock
     // The gate's latch is open while clk is high and its output rises as clk falls, so the flops
@@ -54,19 +59,52 @@ module reith_ctrl #(
             run_q <= meta;
         end
 
-    // settling counter
-    logic [WIDTH-1:0] count;
-    logic             ready_q;
+    // edge counter
+    // Each stage toggles through its own inverter, and a second inverter on its output clocks the
+    // next stage, which therefore toggles as this one falls. The inverters are kit cells so that the
+    // SDC can name the second ones' outputs as generated clocks. The first stage counts every gated
+    // edge from the release, as the synchroniser does, so the last stage falls at the 32nd edge,
+    // which is 30 after run, and ready follows on the next.
+    logic [STAGES-1:0] stage;
+    wire  [STAGES-1:0] stage_n;
+    wire  [STAGES:0]   stage_clock;
+
+    assign stage_clock[0] = gated_clk;
+
+    sky130_fd_sc_hd__inv_1 toggle_0 (.A(stage[0]), .Y(stage_n[0]));
+    sky130_fd_sc_hd__inv_1 toggle_1 (.A(stage[1]), .Y(stage_n[1]));
+    sky130_fd_sc_hd__inv_1 toggle_2 (.A(stage[2]), .Y(stage_n[2]));
+    sky130_fd_sc_hd__inv_1 toggle_3 (.A(stage[3]), .Y(stage_n[3]));
+    sky130_fd_sc_hd__inv_1 toggle_4 (.A(stage[4]), .Y(stage_n[4]));
+
+    sky130_fd_sc_hd__inv_1 forward_0 (.A(stage[0]), .Y(stage_clock[1]));
+    sky130_fd_sc_hd__inv_1 forward_1 (.A(stage[1]), .Y(stage_clock[2]));
+    sky130_fd_sc_hd__inv_1 forward_2 (.A(stage[2]), .Y(stage_clock[3]));
+    sky130_fd_sc_hd__inv_1 forward_3 (.A(stage[3]), .Y(stage_clock[4]));
+    sky130_fd_sc_hd__inv_1 forward_4 (.A(stage[4]), .Y(stage_clock[5]));
+
+    for (genvar k = 0; k < STAGES; k++) begin : counter
+        always_ff @(posedge stage_clock[k] or negedge released)
+            if (!released)
+                stage[k] <= 1'b0;
+            else
+                stage[k] <= stage_n[k];
+    end
+
+    logic done;
+    logic ready_q;
+
+    always_ff @(posedge stage_clock[STAGES] or negedge released)
+        if (!released)
+            done <= 1'b0;
+        else
+            done <= 1'b1;
 
     always_ff @(posedge gated_clk or negedge released)
-        if (!released) begin
-            count   <= '0;
+        if (!released)
             ready_q <= 1'b0;
-        end else if (run_q && !ready_q) begin
-            count <= count + 1'b1;
-            if (count == WIDTH'(COUNT - 1))
-                ready_q <= 1'b1;
-        end
+        else
+            ready_q <= done;
 
     assign run   = run_q;
     assign ready = ready_q;

@@ -167,6 +167,16 @@ module reith_ctrl_tb;
         cycles(2);
     endtask
 
+    // the controller's own nets, for the per-cell deck
+    initial begin
+        string dump;
+
+        if ($value$plusargs("vcd=%s", dump)) begin
+            $dumpfile(dump);
+            $dumpvars(1, dut);
+        end
+    end
+
     // a bench that hangs fails
     initial begin
         #(200 * 1000.0);
