@@ -35,7 +35,8 @@ GROUP_PS = 1500
 UNIT_NS = 0.3
 SOURCE_EDGE_NS = 0.2
 SETTLE_NS = 5.0
-GAP_NS = 6.0
+GAP_NS = 3.0
+STEP_NS = 0.01
 # the outputs are compared with the gate view this long before the next step, ns
 SAMPLE_NS = 0.5
 MOST_LOADS = 8
@@ -327,8 +328,6 @@ def write_deck(entries, listed, netlist):
         " under tests/ctrl/reith_ctrl_tb.sv; do not edit.",
         ".param vdd=1.8",
         "vsupply vdd 0 {vdd}",
-        "* Gear integration, because the trapezoidal rule rings on the cells' floating inner nodes",
-        ".option method=gear",
     ]
     saved = ["vdd"]
     for number, entry in enumerate(entries):
@@ -369,7 +368,9 @@ def write_deck(entries, listed, netlist):
     lines += ["", ".control", "set num_threads=1"]
     for index in range(0, len(saved), 8):
         lines.append("save " + " ".join(saved[index:index + 8]))
-    lines += [f"tran 0.1n {stop:.3f}n", "write cell_stress.raw", ".endc", ".end"]
+    # Steps of at most 10 ps: with 0.1 ns the trapezoidal rule rings on the cells' floating inner nodes,
+    # and an edge's overshoot lasts a few tens of ps.
+    lines += [f"tran {STEP_NS * 1000:g}p {stop:.3f}n", "write cell_stress.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts, stop
 
 

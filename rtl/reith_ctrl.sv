@@ -25,24 +25,42 @@ module reith_ctrl #(
     // below act on the falling edge of clk. en also holds the inverted clock high, so that in
     // power-down only this NAND's clk input toggles, not the gate's own clock stage.
     wire clk_n = ~(clk & en);
-    wire gated_clk;
+    wire gate_out;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK (clk_n),
         .GATE(en),
-        .GCLK(gated_clk)
+        .GCLK(gate_out)
+    );
+
+    // The gate's latch keeps the en it saw last, so its output can stay high in power-down, and a
+    // flop cleared with its clock high traps charge in its output stage. en therefore also takes the
+    // flops' clock low itself. The gate's output drives the AND's lower input (B), which then never
+    // falls while the upper one is low.
+    wire gated_clk;
+
+    sky130_fd_sc_hd__and2_1 clock_enable (
+        .A(en),
+        .B(gate_out),
+        .X(gated_clk)
     );
 
     // reset release
     // The clock gate's latch has no reset, so after power-up its state, and so the flops' clock
     // level, is unknown until clk has been high with en high. The flops are therefore released
-    // only then, when the gated clock is low.
+    // only then, when the gated clock is low. en reaches the latch's reset through two inverters,
+    // so that the clear comes after the AND has taken the flops' clock low.
+    wire en_delayed_n;
+    wire en_delayed;
     wire released;
+
+    sky130_fd_sc_hd__inv_1 clear_delay_0 (.A(en), .Y(en_delayed_n));
+    sky130_fd_sc_hd__inv_1 clear_delay_1 (.A(en_delayed_n), .Y(en_delayed));
 
     sky130_fd_sc_hd__dlrtn_1 release_latch (
         .D      (1'b1),
         .GATE_N (clk_n),
-        .RESET_B(en),
+        .RESET_B(en_delayed),
         .Q      (released)
     );
 
