@@ -155,12 +155,15 @@ def steps(changes, inputs, outputs):
     for net in nets:
         if net not in changes:
             raise CellStressError(f"the record lacks the net {net}")
-    known = [next((t for t, v in changes[net] if v != "x"), None) for net in nets]
-    if None in known:
-        raise CellStressError("a net of the cell is never known in the record")
+    # from the moment every net of the cell is known for good: at power-up the clock gate's latch,
+    # and so the gated clock, is unknown for a while, with every flop held cleared
+    known = []
+    for net in nets:
+        last = max((index for index, (_, value) in enumerate(changes[net]) if value == "x"), default=-1)
+        if last + 1 == len(changes[net]):
+            raise CellStressError(f"the net {net} ends unknown in the record")
+        known.append(changes[net][last + 1][0])
     start = max(known)
-    if any(value_at(changes[net], start) == "x" for net in nets):
-        raise CellStressError("the cell's nets are never all known at once in the record")
 
     times = sorted({t for net in inputs.values() for t, _ in changes[net] if t > start})
     groups = []
@@ -187,9 +190,6 @@ def steps(changes, inputs, outputs):
             "changes": sorted(edits),
             "after": state(following - 1, outputs),
         })
-    if any("x" in step[part].values() for step in found for part in ("inputs", "outputs", "after")) or \
-            any(v == "x" for step in found for _, _, v in step["changes"]):
-        raise CellStressError("an unknown value after the cell's first known state")
     return {"inputs": state(start, inputs), "outputs": state(start, outputs), "steps": found}
 
 
@@ -392,13 +392,14 @@ def deck(args):
     netlist = pathlib.Path(args.netlist)
     changes = record(netlist, ROOT / "build" / "cell_stress" / "record")
     used = {cell for _, cell, _ in cells_of(netlist)}
-    entries = plan(netlist, changes, [cell for cell in allowed_cells() if cell not in used])
+    extra = [] if args.netlist_only else [cell for cell in allowed_cells() if cell not in used]
+    entries = plan(netlist, changes, extra)
     text, starts, stop = write_deck(entries, listed_cells(), args.netlist)
-    DECK.write_text(text)
+    pathlib.Path(args.deck).write_text(text)
     duts = [{"dut": f"xdut{number}", "cell": entry["cell"], "instance": entry["instance"], "outputs": entry["outputs"],
              "steps": [{"time_ps": step["time_ps"], "label": step["label"], "after": step["after"]} for step in entry["steps"]]}
             for number, entry in enumerate(entries)]
-    STEPS.write_text(json.dumps({"generated": "by flow/cell_stress.py deck; do not edit", "netlist": args.netlist,
+    pathlib.Path(args.steps).write_text(json.dumps({"generated": "by flow/cell_stress.py deck; do not edit", "netlist": args.netlist,
                                  "unit_ns": UNIT_NS, "starts_ns": starts, "stop_ns": stop, "duts": duts}, indent=1) + "\n")
     print(f"cell_stress: {len(entries)} cells, {len(starts)} steps, {stop:.0f} ns", file=sys.stderr)
 
@@ -480,9 +481,9 @@ def post(args):
 
 # the table of the corners
 
-def corner_results(folder, corner):
+def corner_results(folder, corner, bench):
     """The post's results of one corner's run under folder."""
-    path = folder / corner / "spec" / "cell_stress" / corner / "cell_stress.json"
+    path = folder / corner / "spec" / bench / corner / "cell_stress.json"
     if not path.is_file():
         raise CellStressError(f"{path}: no results, so the run at {corner} did not finish")
     return json.loads(path.read_text())
@@ -490,7 +491,7 @@ def corner_results(folder, corner):
 
 def table(args):
     folder = pathlib.Path(args.folder)
-    results = {corner: corner_results(folder, corner) for corner in CORNERS}
+    results = {corner: corner_results(folder, corner, args.bench) for corner in CORNERS}
     run = (folder / "run.txt").read_text().split() if (folder / "run.txt").is_file() else []
     if len(run) < 2:
         raise CellStressError(f"{folder / 'run.txt'} does not name the commit and date of the run")
@@ -539,11 +540,16 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     making = commands.add_parser("deck", help="write benches/cell_stress.sp and its steps from the controller's record")
     making.add_argument("--netlist", default="ip/reith_ctrl.spice")
+    making.add_argument("--deck", default=str(DECK), help="the deck to write")
+    making.add_argument("--steps", default=str(STEPS), help="the steps to write beside it, which the post reads")
+    making.add_argument("--netlist-only", action="store_true",
+                        help="drive only the netlist's cells, for a netlist that the present flow/config.mk did not make")
     judging = commands.add_parser("post", help="judge one run of the deck")
     judging.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     judging.add_argument("--steps", default=str(STEPS))
     tabling = commands.add_parser("table", help="write the page of the three corners' runs to standard output")
     tabling.add_argument("folder", help="the folder of make cell-stress, with one run folder a corner")
+    tabling.add_argument("--bench", default="cell_stress", help="the bench that the runs hold")
     args = parser.parse_args(argv)
     try:
         {"deck": deck, "post": post, "table": table}[args.command](args)

@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # The flow may use only these logic cells: inverters and buffers, which have no series stack, and the
 # cells that the RTL needs. Their overstress is measured by `make cell-stress`.
 export REITH_CELLS = inv_1 inv_2 inv_4 clkinv_1 clkinv_2 buf_1 buf_2 buf_4 clkbuf_1 clkbuf_2 clkbuf_4 \
-	nand2_1 and2_1 dfrtp_1 dlclkp_1 dlrtn_1 conb_1
+	nand2_1 and2_1 dfrtp_1 dfrtn_1 dlclkp_1 dlrtn_1 conb_1
 KIT_CELLS := $(shell sed -n 's/^ *cell *( *"\(sky130_fd_sc_hd__[a-z0-9_]*\)" *).*/\1/p' $(SLOW_LIB_FILES))
 KEPT_CELLS = $(addprefix sky130_fd_sc_hd__,$(REITH_CELLS)) %__fill_1 %__fill_2 %__fill_4 %__fill_8 %__tapvpwrvgnd_1 \
 	%__decap_3 %__decap_4 %__decap_6 %__decap_8 %__decap_12 %__diode_2

@@ -18,4 +18,6 @@ set_output_delay 2.5 -clock clk [get_ports {run ready}]
 set_load 0.01 [get_ports {run ready}]
 
 # The ripple counter's generated clocks are created once the clock tree is built (flow/post_cts.tcl),
-# because the tree builder crashes on them.
+# because the tree builder crashes on them. They sit on the buffers between the stages, which the
+# flow would otherwise remove.
+set_dont_touch [get_cells forward_*]

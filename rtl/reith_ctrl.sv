@@ -78,16 +78,17 @@ module reith_ctrl #(
         end
 
     // edge counter
-    // Each stage toggles through its own inverter, and a second inverter on its output clocks the
-    // next stage, which therefore toggles as this one falls. The inverters are kit cells so that the
-    // SDC can name the second ones' outputs as generated clocks. The first stage counts every gated
-    // edge from the release, as the synchroniser does, so the last stage falls at the 32nd edge,
-    // which is 30 after run, and ready follows on the next.
+    // Each stage toggles through its own inverter. The first counts every gated edge from the
+    // release, as the synchroniser does, and each later one is a falling-edge flop clocked through a
+    // buffer by the stage before it, so that it toggles as that one falls. The last stage therefore
+    // falls at the 32nd edge, which is 30 after run, and ready follows on the next. With the count
+    // cleared, every later stage's clock rests low, where the clear traps no charge in it. The
+    // buffers are kit cells so that the SDC can name their outputs as generated clocks.
     logic [STAGES-1:0] stage;
     wire  [STAGES-1:0] stage_n;
-    wire  [STAGES:0]   stage_clock;
-
-    assign stage_clock[0] = gated_clk;
+    wire  [STAGES-1:0] stage_clock;
+    logic done;
+    logic ready_q;
 
     sky130_fd_sc_hd__inv_1 toggle_0 (.A(stage[0]), .Y(stage_n[0]));
     sky130_fd_sc_hd__inv_1 toggle_1 (.A(stage[1]), .Y(stage_n[1]));
@@ -95,29 +96,21 @@ module reith_ctrl #(
     sky130_fd_sc_hd__inv_1 toggle_3 (.A(stage[3]), .Y(stage_n[3]));
     sky130_fd_sc_hd__inv_1 toggle_4 (.A(stage[4]), .Y(stage_n[4]));
 
-    sky130_fd_sc_hd__inv_1 forward_0 (.A(stage[0]), .Y(stage_clock[1]));
-    sky130_fd_sc_hd__inv_1 forward_1 (.A(stage[1]), .Y(stage_clock[2]));
-    sky130_fd_sc_hd__inv_1 forward_2 (.A(stage[2]), .Y(stage_clock[3]));
-    sky130_fd_sc_hd__inv_1 forward_3 (.A(stage[3]), .Y(stage_clock[4]));
-    sky130_fd_sc_hd__inv_1 forward_4 (.A(stage[4]), .Y(stage_clock[5]));
+    sky130_fd_sc_hd__clkbuf_1 forward_0 (.A(stage[0]), .X(stage_clock[0]));
+    sky130_fd_sc_hd__clkbuf_1 forward_1 (.A(stage[1]), .X(stage_clock[1]));
+    sky130_fd_sc_hd__clkbuf_1 forward_2 (.A(stage[2]), .X(stage_clock[2]));
+    sky130_fd_sc_hd__clkbuf_1 forward_3 (.A(stage[3]), .X(stage_clock[3]));
+    sky130_fd_sc_hd__clkbuf_1 forward_4 (.A(stage[4]), .X(stage_clock[4]));
 
-    for (genvar k = 0; k < STAGES; k++) begin : counter
-        always_ff @(posedge stage_clock[k] or negedge released)
-            if (!released)
-                stage[k] <= 1'b0;
-            else
-                stage[k] <= stage_n[k];
-    end
+    sky130_fd_sc_hd__dfrtp_1 stage_0 (.CLK(gated_clk), .D(stage_n[0]), .RESET_B(released), .Q(stage[0]));
+    sky130_fd_sc_hd__dfrtn_1 stage_1 (.CLK_N(stage_clock[0]), .D(stage_n[1]), .RESET_B(released), .Q(stage[1]));
+    sky130_fd_sc_hd__dfrtn_1 stage_2 (.CLK_N(stage_clock[1]), .D(stage_n[2]), .RESET_B(released), .Q(stage[2]));
+    sky130_fd_sc_hd__dfrtn_1 stage_3 (.CLK_N(stage_clock[2]), .D(stage_n[3]), .RESET_B(released), .Q(stage[3]));
+    sky130_fd_sc_hd__dfrtn_1 stage_4 (.CLK_N(stage_clock[3]), .D(stage_n[4]), .RESET_B(released), .Q(stage[4]));
 
-    logic done;
-    logic ready_q;
+    sky130_fd_sc_hd__dfrtn_1 wrap (.CLK_N(stage_clock[4]), .D(1'b1), .RESET_B(released), .Q(done));
 
-    always_ff @(posedge stage_clock[STAGES] or negedge released)
-        if (!released)
-            done <= 1'b0;
-        else
-            done <= 1'b1;
-
+    // ready on the gated edge after the count wraps
     always_ff @(posedge gated_clk or negedge released)
         if (!released)
             ready_q <= 1'b0;

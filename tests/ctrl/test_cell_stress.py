@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "flow"))
 import cell_stress  # noqa: E402
 from measure import stress, waveform  # noqa: E402
+from tests import rawwriter  # noqa: E402
 
 VCD = """\
 $timescale 1ps $end
@@ -219,3 +220,81 @@ def test_post_of_a_missing_run_fails(tmp_path, capsys):
     (tmp_path / "steps.json").write_text(json.dumps(PLAN))
     assert cell_stress.main(["post", "--dir", str(tmp_path), "--steps", str(tmp_path / "steps.json")]) == 1
     assert "cell_stress:" in capsys.readouterr().err
+
+
+def test_steps_start_once_every_net_stays_known(tmp_path):
+    # the clock is unknown again for a while after power-up, as the gated clock is
+    text = VCD.replace("#20000\n1\"\n", "#15000\nx!\n#20000\n1\"\n").replace("#21000\n1!\n", "#20500\n0!\n#21000\n1!\n")
+    played = cell_stress.steps(record(tmp_path, text), {"A": "clk", "B": "en"}, {"Y": "y"})
+    assert played["inputs"] == {"A": "0", "B": "1"}
+    assert [step["time_ps"] for step in played["steps"]] == [21000, 40000, 60000]
+
+
+NETLIST = """\
+* cell stress test deck
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 Y A n VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 n B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+xdut0 xdut0_a xdut0_b 0 0 vdd vdd xdut0_y sky130_fd_sc_hd__nand2_1
+xdrive_xdut0_a m m 0 0 vdd vdd xdut0_a sky130_fd_sc_hd__nand2_1
+"""
+
+
+def post_run(tmp_path, trapped, y_end=1.8):
+    time = np.linspace(0, 20e-9, 201)
+    inner = np.where((time > 6e-9) & (time < 8e-9), -trapped, 0.0)
+    y = np.where(time < 15e-9, 1.8, y_end)
+    (tmp_path / "run.sp").write_text(NETLIST)
+    steps = {**PLAN, "duts": [{**PLAN["duts"][0], "steps": [{**PLAN["duts"][0]["steps"][0], "after": {"Y": "1"}},
+                                                             {**PLAN["duts"][0]["steps"][1], "after": {"Y": "1"}}]}]}
+    (tmp_path / "steps.json").write_text(json.dumps(steps))
+    rawwriter.write(tmp_path / "cell_stress.raw", "Transient Analysis", {
+        "time": time, "v(vdd)": np.full(time.size, 1.8), "v(xdut0_y)": y, "v(xdut0_a)": np.zeros(time.size),
+        "v(xdut0_b)": np.zeros(time.size), "v(xdut0.n)": inner, "v(m)": np.zeros(time.size)})
+    return cell_stress.main(["post", "--dir", str(tmp_path), "--steps", str(tmp_path / "steps.json")])
+
+
+def test_post_prints_each_cell_and_the_worst(tmp_path, capsys):
+    assert post_run(tmp_path, 0.25) == 0
+    out = capsys.readouterr().out
+    assert "nand2_1_volts = 2.0500" in out
+    assert "nand2_1_margin_mv = -150.0" in out
+    assert "margin_mv = -150.0" in out and "mismatches = 0" in out
+    assert "xdut0.x0 vds" in out and "step 0, en falls, clk low" in out
+    saved = json.loads((tmp_path / "cell_stress.json").read_text())
+    assert saved["vdd"] == pytest.approx(1.8) and saved["cells"]["sky130_fd_sc_hd__nand2_1"]["pair"] == "vds"
+
+
+def test_post_counts_an_output_off_the_gate_view(tmp_path, capsys):
+    assert post_run(tmp_path, 0.05, y_end=0.0) == 0
+    assert "mismatches = 1" in capsys.readouterr().out
+
+
+def test_post_of_a_garbled_record_fails(tmp_path, capsys):
+    post_run(tmp_path, 0.25)
+    capsys.readouterr()
+    path = tmp_path / "cell_stress.raw"
+    path.write_bytes(path.read_bytes()[:400])
+    assert cell_stress.main(["post", "--dir", str(tmp_path), "--steps", str(tmp_path / "steps.json")]) == 1
+    assert "cell_stress:" in capsys.readouterr().err
+
+
+def corner_folder(root, corner, volts, margin):
+    folder = root / corner / "spec" / "cell_stress" / corner
+    folder.mkdir(parents=True)
+    cell = {"volts": volts, "margin_mv": margin, "device": "xdut0.x1", "pair": "vds", "time_ns": 5.0,
+            "instance": "_1_", "step": f"step 3 at {corner}"}
+    (folder / "cell_stress.json").write_text(json.dumps({"vdd": 1.8, "cells": {"sky130_fd_sc_hd__nand2_1": cell}, "mismatches": []}))
+
+
+def test_table_names_the_worst_corner_and_its_sequence(tmp_path, capsys):
+    (tmp_path / "run.txt").write_text("abc1234 2026-01-01 ip/reith_ctrl.spice\n")
+    corner_folder(tmp_path, "tt", 2.0, -100.0)
+    corner_folder(tmp_path, "slow_cold", 1.9, -180.0)
+    corner_folder(tmp_path, "fast_hot", 2.1, -20.0)
+    assert cell_stress.main(["table", str(tmp_path)]) == 0
+    page = capsys.readouterr().out
+    assert "abc1234" in page and "   * - nand2_1" in page
+    assert "2.000 V (-100.0 mV)" in page and "1.900 V (-180.0 mV)" in page and "2.100 V (-20.0 mV)" in page
+    assert "x1 VDS in _1_ at slow_cold" in page and "step 3 at slow_cold" in page
