@@ -118,7 +118,7 @@ ctrl-flow: venv
 cell-stress: venv
 	rm -rf build/cell_stress
 	mkdir -p build/cell_stress
-	echo "$$(git describe --always --dirty) $$(date -u +%F) ip/reith_ctrl.spice" > build/cell_stress/run.txt
+	echo "$$(git describe --always --dirty) $$(date -u +%F)" > build/cell_stress/run.txt
 	$(PYTHON) flow/cell_stress.py deck
 	signoff sim benches/cell_stress.toml cell_stress --corner tt --out build/cell_stress/tt -j 1 > build/cell_stress/tt.log 2>&1 & \
 	signoff sim benches/cell_stress.toml cell_stress --corner slow_cold --out build/cell_stress/slow_cold -j 1 \
