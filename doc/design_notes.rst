@@ -295,7 +295,7 @@ Start-up cannot be shown by an operating point
    therefore shown by the transient from the all-off state (the startup bench), never by .op.
 
 Controller in the whole circuit
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 XSPICE tightened the truncation tolerance
    With the Icarus view in place, ngspice lowers trtol from 7 to 1 wherever an A device is present
@@ -347,7 +347,8 @@ Controller's own cells past the overstress limit
    for it yet. The ctrl_cells deck now scans every device of the controller over its whole run, and
    the row ``ctrl_cells_overstress`` holds the margin to 0 mV. Over the whole deck it reads -378.6,
    -384.0 and -201.7 mV at tt, slow_cold and fast_hot, worst as en falls and clears the flops
-   (mux2i_1 and a31o_2 internal nodes). The row stands open.
+   (mux2i_1 and a31o_2 internal nodes). The three attempts that followed are under "Controller and
+   the overstress limit" below.
 
 Controller leakage in power-down
    With the controller's extracted cells in the powerdown deck, the supply current at fast_hot and
@@ -367,7 +368,7 @@ Unknown outputs after power-up with clk low
 A clock tree on the ungated clk
    Once the release latch took clk, the clock tree builder balanced it against the flops and put
    four clkbuf_8 on the ungated clk, which would toggle in power-down. The flow now skips clk
-   (``set_cts_config -skip_nets``). The clock gate drives the eight flops directly with no slew or
+   (``set_cts_config -skip_nets``). The gated clock drives its flops directly with no slew or
    capacitance violation.
 
 Clock gate toggling in power-down
@@ -377,8 +378,214 @@ Clock gate toggling in power-down
 
 Hold buffers from the setup uncertainty
    The flow inserted five hold buffers while the 0.25 ns clock uncertainty applied to hold too. The
-   SDC now sets 0.05 ns for hold, and no buffer is inserted. The slack is 0.72 ns at the slow corner
-   and 0.18 ns at the fast one.
+   SDC now sets 0.05 ns for hold, and no buffer is inserted. The slack was then 0.72 ns at the slow
+   corner and 0.18 ns at the fast one, and with the ripple counter it is 0.58 and 0.17 ns.
+
+Controller and the overstress limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's overstress limit holds for the controller's kit cells as for every other
+transistor of the macro. Two decks judge them. ``ctrl_cells`` runs the whole macro with the
+controller as the kit's extracted cells, and its margin over the controller's devices is the figure
+of each attempt below. The per-cell deck of ``make cell-stress`` drives each kit cell type alone, so
+that a cell can be judged before the flow is allowed to use it.
+
+The per-cell deck
+   ``flow/cell_stress.py`` writes the deck from the controller itself. It runs the controller
+   testbench on the gate view of ``ip/reith_ctrl.spice`` in Icarus with unit delays and records
+   every net. For each cell instance, input changes less than 1.5 ns apart are one step, played with
+   0.3 ns for each unit delay, so that changes that come from the same edge arrive together and in
+   their order. The testbench has en rising at every phase of clk, en falling with clk high and with
+   clk low, en falling with clk stopped high and stopped low, en pulses of 2 to 24 ns, and en dropped
+   while counting. Steps that bring the cell back to an input and output state it has been in, with
+   nothing new on the way, are cut, and an instance whose steps another instance of the same cell
+   already plays is left out. The present controller then needs 88 steps, 322 ns. Each input comes
+   from a kit inv_1 driven by another inv_1 that also drives a third, from a 0.2 ns source edge, and
+   each input and output net carries as many inv_1 loads as the controller hangs on it, up to eight.
+   The inverters and buffers that the flow may add get one rising and one falling input. The run
+   steps at most 10 ps and saves the cells' inner nodes, and the post prints each cell type's worst
+   terminal voltage, its margin, and the device, pair and step that set it. It also compares every
+   output at the end of each step with the gate view. The outputs that differ, counted under the
+   table, come from races where en moves within a unit delay of clk: the analog clock gate's latch
+   and release latch take the other outcome, and a flop behind them takes or misses one edge until
+   the next clear. The steps after them agree again.
+
+.. include:: cell_stress.rst
+
+The deck's drivers are kit inverters, not the controller's own gates, and its flops read worse than
+in ``ctrl_cells`` (dfrtn_1 -266.6 mV at slow_cold against -184.1 mV there). The deck ranks the cells
+and shows which sequence hurts each, and ``ctrl_cells`` gives the controller's figure.
+
+Charge trapped between two gates
+   A series stack traps charge on its inner node when the device on the supply side turns off while
+   the device on the output side is already off. The inner node then floats, the channel charge of
+   the device that just turned off lifts it past the rail, and it stays there until one of the two
+   devices turns on again. If the output sits at the other rail meanwhile, the output-side device
+   sees vdd plus the trapped voltage. In the per-cell deck at tt, nand2_1 (clk on A, en on B) keeps
+   its inner node near -0.23 V with its output at 1.8 V from the moment en falls with clk low, so a
+   single gate turning off does this as readily as two. The first controller's complex gates met it whenever
+   the clear changed several of their inputs at once: as en fell, and3_1 put 2.30 V and a31o_2
+   2.20 V across a device at tt.
+
+The first controller's cells, one at a time
+   The per-cell deck on the first controller's netlist (``ip/reith_ctrl.spice`` of commit 6f18c12,
+   with the deck generator of commit 3eff2d6) gave these margins against vdd + 100 mV, each the
+   cell's worst over the deck, with the step that set the worst corner. Only inv_1 stayed inside the
+   limit at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - slow_cold
+     - fast_hot
+     - Worst step
+   * - a31o_2
+     - -301.6 mV
+     - -338.1 mV
+     - -215.8 mV
+     - en falls, clk high (slow_cold)
+   * - and3_1
+     - -404.8 mV
+     - -427.0 mV
+     - -351.6 mV
+     - en falls, clk low (slow_cold)
+   * - clkdlybuf4s15_1
+     - -49.6 mV
+     - -86.8 mV
+     - -18.2 mV
+     - en falls, clk low (slow_cold)
+   * - dfrtp_1
+     - -172.0 mV
+     - -225.9 mV
+     - -145.8 mV
+     - clk falls, en high (slow_cold)
+   * - dlclkp_1
+     - -182.9 mV
+     - -166.4 mV
+     - -129.0 mV
+     - en falls, clk low, 2 ns pulse (tt)
+   * - dlrtn_1
+     - -140.9 mV
+     - -143.7 mV
+     - -130.0 mV
+     - clk rises, en high (slow_cold)
+   * - ha_1
+     - -281.0 mV
+     - -326.8 mV
+     - -170.4 mV
+     - clk falls, en high (slow_cold)
+   * - inv_1
+     - 27.7 mV
+     - 14.5 mV
+     - 44.6 mV
+     - clk falls, en high (slow_cold)
+   * - mux2_4
+     - -117.4 mV
+     - -95.4 mV
+     - -109.1 mV
+     - clk falls, en high (tt)
+   * - mux2i_1
+     - -194.5 mV
+     - -160.3 mV
+     - -149.0 mV
+     - en falls, clk low (tt)
+   * - nand2_1
+     - -145.6 mV
+     - -158.8 mV
+     - -135.9 mV
+     - clk rises, en low (slow_cold)
+   * - nand4_4
+     - -217.2 mV
+     - -313.6 mV
+     - -75.2 mV
+     - clk falls, en high (slow_cold)
+   * - nor2b_4
+     - -2.3 mV
+     - -12.4 mV
+     - -38.0 mV
+     - clk falls, en high (fast_hot)
+   * - xnor2_1
+     - -220.8 mV
+     - -266.8 mV
+     - -89.0 mV
+     - en falls, clk low (slow_cold)
+
+First attempt: a ripple counter on a restricted cell list
+   The counter became five toggling dfrtp_1 stages, each clocked through an inverter by the one
+   before, so that no gate in the controller has two inputs that switch together, and the flow
+   was restricted by DONT_USE_CELLS to inverters, buffers, nand2_1 and the storage cells. Each
+   ripple stage has a generated clock from flow/post_cts.tcl, since the clock tree builder crashes
+   on them and OpenSTA stalls on a generated clock whose source is a pin inside the design, so the
+   clocks take their edges from the clk port. ``ctrl_cells`` read -279.0, -254.7 and -153.5 mV at
+   tt, slow_cold and fast_hot (the first controller had -378.6, -384.0 and -201.7 mV). At tt and
+   slow_cold the worst was X18 of the flops that held a 1 (ready, run and meta), the clocked PMOS
+   between the slave node and a_1270_413, as en fell with clk high. The clock gate's latch had kept
+   en, so its output rose as en fell, and the clear reached those flops with their clock high. The
+   slave is then open, a_1270_413 is trapped at 2.18 V, and the clear pulls the slave node to 0.
+   At fast_hot the worst was X3 of stage_1 in plain counting.
+
+Second attempt: the flops' clock held low at the clear
+   en now also takes the gated clock low through an and2_1, with the clock gate's output on B, the
+   lower input of its NMOS stack, and en on A, and the flow swaps no pins (SKIP_PIN_SWAP). The
+   clear reaches the release latch through two more inverters, after the flops' clock has fallen.
+   ``ctrl_cells`` read -194.7, -195.0 and -151.0 mV. The clear no longer set the worst; every
+   corner was set by X3 of a ripple stage while counting. The AND has a trap of its own: as en
+   falls with clk high, the clock gate's latch still catches en and its output gives a runt pulse
+   after A has fallen, and B falling at the end of it leaves the AND's inner node at -0.23 V at
+   fast_hot (-127 mV in the third attempt's run).
+
+Third attempt: falling-edge ripple stages clocked through buffers
+   The later stages became dfrtn_1 clocked by the stage before through a clkbuf_1, so that their
+   clocks rest low with the count cleared; with a rising-edge stage behind an inverter they rest
+   high. In a short run of three-stage counters of each kind (kit cells extracted, 10 ps steps),
+   the worst margin at the clear went from -98 to -34 mV at tt and from -175 to -71 mV at
+   slow_cold, while counting stayed at -176 to -185 and -154 to -163 mV. A generated clock on a
+   stage's own output gave its toggle path a launch without the ripple latency and false hold
+   violations of up to -2.86 ns, so the clocks sit on the buffers, which the SDC keeps from the
+   flow's buffer removal with set_dont_touch. ``ctrl_cells`` read -188.6, -184.5 and
+   -147.8 mV, set by X3 of run as it took meta's 1 (tt), of stage_4 (slow_cold) and of stage_0
+   (fast_hot). This is the design kept: ctrl_bench 0 failures, ctrl_reset 0 unknown outputs, no
+   routing or DRC violation, 0.58 ns of slack at the slow corner and 0.17 ns at the fast one,
+   ctrl_cells_sequence 0 misses at the three corners, and ready 818.66, 818.75 and 818.65 ns after
+   en in the wakeup bench at tt, slow_cold and fast_hot (controller in Icarus). The powerdown bench
+   at fast_hot and 125 C reads 6.78 uA with the controller's extracted cells.
+
+What no kit flop avoids
+   The figure that remains is set by a_651_413 in the master of dfrtp_1 and dfrtn_1. The feedback
+   PMOS X21 (gate a_761_289, the master's inverted output) and the reset PMOS X25 feed it from vdd,
+   and the clocked PMOS X3 joins it to the master node a_543_47. Each time a flop takes a 1, X3
+   turns off as the master opens, the master node falls and X21 turns off after it, so the node is
+   left alone with X21's channel charge: at tt run's a_651_413 reached 2.086 V and held it for the
+   12.5 ns until the master closed again, with the master node at 0. Every flop that ever stores a
+   1 takes this step, and run and ready must store one. No other kit cell with a clear helps. In
+   every kit flop and latch (the df, dl and sdf cells), each stack with a clocked device has it at
+   the stored node and the device that the stored value drives at the rail, three to six such
+   stacks to a cell, so any change of the stored value through the data input traps charge like
+   this. The per-cell runs of flops toggling at tt read -176 mV for dfrtp_1, dfrtp_4 and dfrbp_1,
+   -183 mV for dfrtn_1, -153 mV for dlrtp_1, -161 mV for dlrbp_1, -207 mV for dlrtn_1, -211 mV for
+   dfxtp_1 and -335 mV for dfstp_1. The clock gate that the plan asks for, dlclkp_1, keeps the
+   same kind of latch and reads -112 to -183 mV over the corners in either deck, and nand2_1 ahead
+   of it -122 to -146 mV after en falls with clk low. The row ``ctrl_cells_overstress`` and the locked overstress row over the
+   merged deck therefore stay unmet with -188.6 mV at tt as the best figure; these runs do not show
+   whether a design of other cells could meet them.
+
+Trapezoidal ringing at 0.1 ns steps
+   The per-cell deck first stepped at most 0.1 ns. dfrtp_1's worst read -304 mV at tt there,
+   -216 mV with Gear integration and -185 mV at 10 ps with the trapezoidal rule, and one fast_hot
+   run put a floating node at -0.93 V in a few steps of alternating sign. The deck now steps at most
+   10 ps. ``ctrl_cells`` still steps 0.1 ns, but in the third attempt's runs at the three corners
+   the worst node holds its level for nanoseconds, so those figures are traps and not this ringing.
+
+Inverters and buffers past the limit at slow_cold
+   A kit inverter or buffer overshoots its rail as a fast input edge couples through its gate-drain
+   capacitance, and at slow_cold this goes past the limit. In the per-cell deck, driven by a kit
+   inverter and loaded by one inv_1, they read -14 (inv_1) to -75 mV (clkbuf_2) at slow_cold, -46
+   to +20 mV at tt and -2 to +43 mV at fast_hot. In the third attempt's ``ctrl_cells`` run at
+   slow_cold the port buffer on run (buf_1) reads -50.4 mV, a ripple clock buffer (clkbuf_1)
+   -42.0 mV and an inverter -14.7 mV. That is far short of the flops' -184.5 mV there, and no kit
+   cell switches without it, so the restricted cell list keeps them.
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
