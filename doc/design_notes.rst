@@ -160,6 +160,128 @@ Clock driver, second round
    now keeps at least 53 mV at the three corners and the three crossings, and the gap is 0.324 to
    0.580 ns. phi1_b now rises only 42 ps before phi2 at slow_cold and 23 ps at ss, -40 C, 1.98 V.
 
+phi2 rose before the switch had opened
+   The hold NAND took track_slow, beside the path that makes phi1_b, so phi2 rose 23 to 106 ps
+   after phi1_b while the switch gates still stood 1.1 to 1.7 V above the inputs. Until a gate
+   passed vin + 0.5 V, xbulk tied its p-well to the input while xwellgnd pulled it to ground, so
+   the switch opened with a reverse body bias that depended on vin. The hold NAND now takes phi1_b
+   itself, so phi2 rises only after phi1_b has started the discharge, through the hold path's
+   four stages, and the starving device xdel2br sets how long after. The discharge takes 100 to
+   160 ps from phi1_b's mid-point to vin + 0.5 V over the conditions below. We sized xdel2br at
+   ss, -40 C and 1.98 V: at its old 0.97 um phi2 rose 252 ps after the later gate there, and at
+   2 um 181 ps, which left ff, 125 C with slow passives the tightest at 152 ps. The capacitor that
+   the stress run then asked for on hold_delay (next note) added about 30 ps everywhere.
+
+   The table gives the lead, the least time from the later gate passing its input + 0.5 V to
+   phi2 rising through 0.5 V, and the offset, the largest distance of either p-well from its
+   input at its own gate's crossing, over two sampling edges with each side at 0.25 V and two at
+   0.65 V. The runs are ``signoff sim`` of a sizing deck that was not committed (the extracted
+   sampler with the schematic clock driver, run held high, 8 ps steps), except tt before, which
+   is the same measurement on the whole macro. With phi2 late, xwellgnd is still off at the
+   crossing, so the offset that is left is the sampler's own: the falling gate couples into the
+   well as xbulk turns off.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Lead before
+        - Lead after
+        - Offset before
+        - Offset after
+      * - tt
+        - -83 ps
+        - 239 ps
+        - 51.1 mV
+        - 35.6 mV
+      * - slow_cold
+        - -140 ps
+        - 360 ps
+        - 84.5 mV
+        - 33.4 mV
+      * - fast_hot
+        - -48 ps
+        - 185 ps
+        - 46.1 mV
+        - 43.6 mV
+      * - ff, 125 C, 1.62 V
+        - -28 ps
+        - 268 ps
+        - 32.9 mV
+        - 34.7 mV
+      * - ss, 125 C, 1.62 V
+        - -96 ps
+        - 362 ps
+        - 35.0 mV
+        - 31.1 mV
+      * - ss, -40 C, 1.98 V
+        - -118 ps
+        - 215 ps
+        - 143.6 mV
+        - 39.7 mV
+      * - ff, 1.98 V, 125 C, slow passives
+        - -82 ps
+        - 181 ps
+        - 71.5 mV
+        - 44.3 mV
+      * - ss, 1.62 V, -40 C, fast passives
+        - -89 ps
+        - 364 ps
+        - 35.4 mV
+        - 32.7 mV
+
+   phi1_b still rises at least 326 ps ahead of phi2 (mid-points), and phi2 still falls at least
+   313 ps before phi1 rises as track starts, at every condition above. The change removes no cause
+   of a kick that a damping capacitor holds. xc_hold_nand holds the bump on hold_nand as its input
+   rises, and phi1_b's edge is faster than track_slow's, so every damping capacitor stays.
+
+   The benches at tt and the SFDR at fast_hot with vdd = 1.62 moved as below (``signoff sim``,
+   extracted sampler, schematic clock driver, buffer and bias, the controller's gate netlist in
+   Icarus; before at commit 6f18c12). The pedestal bench ran with two mismatch samples, because
+   its deck asks for statistical models, which ``signoff sim`` refuses with ``--samples 0``. The
+   draws follow the netlist's device order, so the two capacitors of the next note give the after
+   run other draws. Before they were added, the same run gave -0.237 and -0.276 mV and -4.93 and
+   -16.41 mV, against the same draws before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - ron.variation_pct, tt
+        - 4.158 %
+        - 3.762 %
+      * - sfdr.sfdr_db, tt
+        - 75.23 dB
+        - 74.66 dB
+      * - sfdr.sfdr_db, fast_hot, vdd = 1.62 V
+        - 62.91 dB
+        - 62.71 dB
+      * - function.error_mv, tt
+        - 0.255 mV
+        - 0.243 mV
+      * - function.gain, tt
+        - 0.8664
+        - 0.8664
+      * - pedestal.diff_mv, tt, two samples
+        - -0.241 and -0.259 mV
+        - -0.253 and -0.273 mV
+      * - pedestal.cm_offset_mv, tt, two samples
+        - -4.91 and -16.38 mV
+        - -10.24 and -10.02 mV
+
+hold_delay and run past the rails with phi1_b starting the hold path
+   With the hold NAND on phi1_b, the stress run at slow_cold put xdel2ap at 49.6 mV of the
+   overstress limit. phi1_b's edge drops hold_nand faster than track_slow did and kicked hold_delay
+   to -51 mV, where its NMOS capacitor is depleted. A PMOS capacitor to vdd (2/0.5 um), inverted
+   while the node is low, now sits beside it. The same runs showed the run input 60 to 75 mV past a
+   rail at its edges (xinp2 at 25.4 mV of the limit at slow_cold, xinn1 at 38.4 mV at tt), because
+   the kit buffer that drives run is kicked by its own input edge. A 20 fF MIM on run holds it.
+   Over the clock driver's devices the stress bench now gives 58.1 mV at tt (xdrv1bp), 52.9 mV at
+   slow_cold (xphi1offn) and 51.0 mV at fast_hot (xdrv1bp), with the schematic clock driver and
+   the extracted sampler.
+
 Bias and buffer
 ~~~~~~~~~~~~~~~
 

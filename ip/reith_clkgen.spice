@@ -16,6 +16,9 @@ xinp1 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xinp2 clk_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinn1 clk_b run input_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinn2 input_stack clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* run comes from a kit buffer whose output its own input edge kicks 60 to 75 mV past a
+* rail, which took xinp2 to 25 mV of the overstress limit at slow_cold. 20 fF holds it.
+xc_run run vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xc_input_stack input_stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xc_clk_b clk_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xbufp clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -56,19 +59,26 @@ xdrv1p phi1 track_slow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 xdrv1n phi1 track_slow vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold phase
-xnand2p1 hold_nand track_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The hold NAND starts from phi1_b, which discharges the switch gates, so phi2 waits
+* for the discharge through the starved stage below. phi1_b falls after track_b as
+* track starts, so it takes the top of the stack.
+xnand2p1 hold_nand phi1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnand2p2 hold_nand track_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnand2n1 hold_nand track_slow hold_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnand2n1 hold_nand phi1_b hold_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnand2n2 hold_stack track_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xc_hold_nand vss hold_nand vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdel2ap hold_delay hold_nand vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdel2an hold_delay hold_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_hold_delay vss hold_delay vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* phi1_b's fast edge drops hold_nand faster than track_slow did, which kicked hold_delay
+* to -51 mV at slow_cold. The NMOS above is depleted there, and this PMOS is inverted.
+xc_hold_delay_low vdd hold_delay vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdel2bp hold_slow hold_delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdel2bn hold_slow hold_delay hold_starve vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* Narrower than xdel1br, so the sampling gap is as long as the slowest corner allows
-* and phi1_b still rises ahead of phi2 at the cold corners.
-xdel2br hold_starve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=1.2 ad=0.2813 as=0.2813 pd=2.52 ps=2.52
+* Sets the time from phi1_b to phi2, which must cover the gate discharge (100 to 160 ps
+* after phi1_b) with margin. At 2 um phi2 rises at least 181 ps after the later gate has
+* passed its input + 0.5 V at every corner and crossing, and 215 ps at ss, -40 C, 1.98 V.
+xdel2br hold_starve vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv2p phi2 hold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdrv2n phi2 hold_slow vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
