@@ -2,17 +2,15 @@
 .param vdd=1.8
 .option reltol=1e-5
 .include ../ip/reith_clkgen.spice
+.include ../ip/reith_sampler_wells.spice
 
 * sampler, clock driver and the loads that the level above puts on them
 .subckt sampler_fixture vdd vss inp inn clk
-xclkgen vdd vss clk vdd phi1 phi1_b phi2 phi2_b reith_clkgen
-xsampler vdd vss inp inn hold_p hold_n phi1 phi1_b phi2 phi2_b reith_sampler
+xclkgen vdd vss clk vdd phi1 phi1_b phi2 reith_clkgen
+xsampler vdd vss inp inn hold_p hold_n phi1 phi1_b phi2 reith_sampler
 
 * well junctions, as the level above has them
-xdwell_p xsampler.well_p vdd sky130_fd_pr__diode_pw2nd_05v5 area=35.3 perim=35.63
-xdwell_n xsampler.well_n vdd sky130_fd_pr__diode_pw2nd_05v5 area=35.3 perim=35.63
-xdtopwell_p vss xsampler.top_p sky130_fd_pr__model__parasitic__diode_ps2dn area=70.36 perim=33.59
-xdtopwell_n vss xsampler.top_n sky130_fd_pr__model__parasitic__diode_ps2dn area=70.36 perim=33.59
+xwells vdd vss xsampler.well_p xsampler.well_n xsampler.top_p xsampler.top_n reith_sampler_wells
 
 * follower and held-replica gates
 * Eight pfet_01v8_lvt units of 2/0.35 um showed 34.6 fF at VSG = 0.75 V and VSD = 1.2 V (tt, 27 C).
@@ -27,7 +25,6 @@ cwire_hold_n hold_n vss 16f
 cwire_phi1 phi1 vss 30f
 cwire_phi1_b phi1_b vss 30f
 cwire_phi2 phi2 vss 30f
-cwire_phi2_b phi2_b vss 30f
 .ends
 
 * Every source is a Norton equivalent of its Thevenin source and resistor, as in the macro's benches.

@@ -22,7 +22,7 @@ Block diagram
 ::
 
    clk ----> [reith_clkgen: non-overlapping phases, gated by run]
-                     | phi1 phi1_b phi2 phi2_b
+                     | phi1 phi1_b phi2
                      v
    inp ---+--[reith_sampler: bootstrap switch]-- hold_p --[reith_buffer: PMOS follower]-- outp
    inn ---+--[reith_sampler: bootstrap switch]-- hold_n --[reith_buffer: PMOS follower]-- outn
@@ -45,7 +45,8 @@ The five blocks are:
      - Contents
    * - reith_clkgen
      - clk input gated by run, NAND-pair non-overlap generator, drivers of the track phase (phi1,
-       phi1_b) and the hold phase (phi2, phi2_b); the gap between them is 0.32 to 0.58 ns
+       phi1_b) and the hold phase (phi2); phi2 rises only once phi1_b has discharged the switch
+       gates, and falls before phi1 rises
    * - reith_sampler
      - both bootstrapped switches with bulk switching, the bootstrap capacitors, and the hold
        capacitors (2 pF MIM a side in eight units, common centroid); drawn in Magic, 133.7 x 105.6 um

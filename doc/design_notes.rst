@@ -282,6 +282,18 @@ hold_delay and run past the rails with phi1_b starting the hold path
    slow_cold (xphi1offn) and 51.0 mV at fast_hot (xdrv1bp), with the schematic clock driver and
    the extracted sampler.
 
+phi2_b drove nothing
+   Nothing in the sampler used phi2_b, so the clock driver drove a 4/2 um inverter and 30 fF of
+   estimated wire every cycle for no load. The port, its inverter, the sampler's port, the stub
+   track that the drawn sampler carried for it and its wire estimates in reith_top and the
+   sampler_ron bench are gone. The drawn sampler keeps the empty slot below phi2, so that its
+   other tracks stay where they were. The sampler's well junctions, which reith_top and the
+   sampler_ron bench each wrote out, now sit once in ip/reith_sampler_wells.spice on the sampler's
+   labelled well nets, and the sampler_ron bench gains the two deep n-well diodes that it lacked.
+   After this change the ron bench at tt read 4.430 % against 3.762 % just before it, with the
+   largest level's Ron 0.19 ohm higher (a 19 uV larger drop at 100 uA). We have not found what
+   moved it. The drawn sampler's extracted capacitances are unchanged to 0.1 fF.
+
 Bias and buffer
 ~~~~~~~~~~~~~~~
 

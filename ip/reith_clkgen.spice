@@ -1,5 +1,5 @@
 * Non-overlapping track and hold phases for the REITH sampler
-.subckt reith_clkgen vdd vss clk run phi1 phi1_b phi2 phi2_b
+.subckt reith_clkgen vdd vss clk run phi1 phi1_b phi2
 
 * Small fast nodes carry about 9 fF of damping, which holds the Miller bump from
 * the next gate's input edge, otherwise 60 to 90 mV past a rail at ss and -40 C.
@@ -105,9 +105,4 @@ xdrv1bp phi1_b phi1_b_nand vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as
 * phi1_b_nand was kicked high, and adds gate damping on phi1_b_nand.
 xdrv1bn phi1_b phi1_b_nand vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* phi2_b
-* phi2_b drives only its wire, so a small inverter is enough. At 8 / 4 um the
-* slow rise of phi2 coupled it 56 mV over vdd at slow_cold.
-xdrv2bp phi2_b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrv2bn phi2_b phi2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

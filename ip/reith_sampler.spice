@@ -1,5 +1,5 @@
 * Bootstrapped sampling switch pair with bulk switching and hold capacitors
-.subckt reith_sampler vdd vss inp inn hold_p hold_n phi1 phi1_b phi2 phi2_b
+.subckt reith_sampler vdd vss inp inn hold_p hold_n phi1 phi1_b phi2
 
 * Multi-finger devices put their drain on the nf/2 inner strips and their source
 * on the nf/2 + 1 outer ones, each strip W/nf wide.

@@ -16,11 +16,12 @@ set unit 0.005
 
 # channel tracks under the device row, top first, one per net
 # bot_release lies between vdd and an empty slot. Beside bot_clamp it was kicked 113 mV above
-# vdd at slow_cold, past the overstress limit of the release NMOS. The hold tracks lie beside
+# vdd at slow_cold, past the overstress limit of the release NMOS. The slot below phi2
+# stays empty, so that release_rail does not run beside a phase line. The hold tracks lie beside
 # well, which is grounded in hold, so that the moving input does not couple into the held value.
 set track_top -3.0
 set track_pitch 0.9
-set track_order {phi1 phi1_b phi2 phi2_b release_rail release_delay bot_clamp vdd bot_release
+set track_order {phi1 phi1_b phi2 spare release_rail release_delay bot_clamp vdd bot_release
     empty gate pgate top mid bot link in well hold_p hold_n vss}
 set track_index [dict create]
 set index 0
@@ -466,18 +467,13 @@ dict for {net xs} $pins {
     set track_end($net) $x1
 }
 
-# phi2_b is a port of the block that no device here uses
-set y [track_y phi2_b]
-rect metal3 $track_end(phi2) [expr {$y - 0.24}] [expr {$track_end(phi2) + 2.0}] [expr {$y + 0.24}]
-set track_end(phi2_b) $track_end(phi2)
-
 # flatten into the leaf cell
 select top cell
 flatten reith_sampler
 load reith_sampler
 
 # labels on the tracks, ports in the schematic's order
-set ports {vdd vss inp inn hold_p hold_n phi1 phi1_b phi2 phi2_b}
+set ports {vdd vss inp inn hold_p hold_n phi1 phi1_b phi2}
 set inner {well_p well_n gate_p gate_n top_p top_n}
 foreach net [concat $ports $inner] {
     set y [track_y $net]

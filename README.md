@@ -21,7 +21,7 @@ synchronises en to the clock and raises ready once the outputs have settled. The
                |                                        |
  inp --100R--+--[reith_sampler: bootstrap switch]--hold_p--[reith_buffer: PMOS SF]-- outp --0.5 pF
  inn --100R--+--[reith_sampler: bootstrap switch]--hold_n--[reith_buffer: PMOS SF]-- outn --0.5 pF
-             |         ^ phi1 phi1_b phi2 phi2_b         |         ^ vcs
+             |         ^ phi1 phi1_b phi2                |         ^ vcs
              |                                  held replica (4 + 4 units) --25k--+
              +-- 2 x 50 kOhm averager -> vicm -> fast replica (1 unit) ---1 pF----+-> 5T OTA (against vref)
  clk -->[reith_clkgen: run-gated NAND non-overlap]   [reith_bias: beta multiplier] -> ibias (10 uA)
