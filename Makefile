@@ -33,9 +33,14 @@ signoff: venv layout ctrl
 		signoff run $$config || exit 1; \
 	done
 
-# the drawn sampler, written under build/layout
+# the drawn blocks, each written under build/layout by its own script
+LAYOUTS := reith_sampler reith_clkgen
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/reith_sampler.tcl
+	@for cell in $(LAYOUTS); do \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl || exit 1; \
+		test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; exit 1; }; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -81,7 +86,7 @@ figures: venv layout ctrl
 		echo "ran $$bench at $$corner"; \
 	done
 	$(PYTHON) doc/plot_figures.py build/doc/*/
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/reith_sampler.gds doc/figures/reith_sampler.png
+	@for cell in $(LAYOUTS); do $(PYTHON_EXE) doc/plot_layout.py build/layout/$$cell.gds doc/figures/$$cell.png || exit 1; done
 
 # Controller. ctrl writes the gate-level Verilog view of ip/reith_ctrl.spice and compiles it for
 # the decks' d_cosim; ctrl-netlist runs the flow again and types its netlist out into ip/.

@@ -294,6 +294,62 @@ phi2_b drove nothing
    largest level's Ron 0.19 ohm higher (a 19 uV larger drop at 100 uA). We have not found what
    moved it. The drawn sampler's extracted capacitances are unchanged to 0.1 fF.
 
+Drawn clock driver slower than its schematic
+   layout/reith_clkgen.tcl draws the clock driver as one row of devices in signal order, the
+   three phase drivers at the east end that faces the sampler's phase pins, with one metal 3
+   track a net in a channel below the row and the damping MIMs under the channel. The first
+   draft placed every MIM at the west end, so the tracks of phi1_b_nand, phi1_off and
+   track_early ran across the cell, and the extracted nets carried 15 to 39 fF (hold_slow 39 fF,
+   phi1_b_nand 37 fF, phi1 31 fF), about as much as the damping each node already had. With the
+   extracted sampler as its load, phi2 then rose through 0.5 V 905 ps after phi1_b at tt, against
+   349 ps with the schematic clock driver, and phi1_b rose 5.6 ns after clk fell at slow_cold,
+   against 2.9 ns. A track pitch of 1.6 um in place of 0.9 um raised every net, because the stubs
+   to the lower tracks grew more than the coupling between tracks fell. Each MIM now sits below
+   its net's first device, and the long nets around the phase drivers take the top tracks, whose
+   stubs are the shortest, which cut hold_slow to 29 fF and phi1_off to 16 fF. The drawn clock
+   driver is 163.5 x 41.1 um.
+
+   The latency still cost SFDR. With the extracted clock driver in the whole circuit, phi1 fell
+   5.2 ns after clk at slow_cold, the held value had that much less of the hold phase to settle in
+   before the bench read it, and the sfdr bench at slow_cold read 66.0 dB (HD3) against 82.0 dB
+   in the last CI run. Per stage, the worst were clk_b rising through the input NAND's 0.42 um
+   PMOS (1.39 ns), track_nand rising through 0.5 um (0.76 ns) and track_delay falling through
+   0.42 um (0.67 ns). The stages from clk to phi1 are now twice as wide (the input NAND 1.26 and
+   1.68 um, clk_buf 2.52/1.26 um, track_b 2/1.5 um, the track NAND's pull-ups 1 um, xdel1an
+   0.84 um), and phi1 falls 2.65 ns after clk at slow_cold (extracted; 2.43 ns in the old
+   schematic). phi2 still falls 1.25 ns before phi1 rises and phi1_b 0.31 ns before, there. The
+   sfdr bench at slow_cold then read 74.9 dB. The wider stages kicked their neighbours harder:
+   track went 63 mV past either rail at slow_cold and input_stack 66 mV below ground at tt, which
+   left xnand1n2 and xinn1 36 to 37 mV from the overstress limit. The MIMs on input_stack and
+   track are now 4 x 4 um and those on clk_b and clk_buf 3 x 3 um.
+
+   The first stress run on the extracted clock driver gave -6.7 mV at tt and -7.6 mV at fast_hot,
+   set by the phi2 driver. hold_slow, which only the 1 um pull-up holds at vdd through track, ran
+   beside phi1_b_nand and was kicked 81 mV over vdd as phi1_b_nand rose at the start of track,
+   and 1.7 fF from track_b reached it across two empty tracks. hold_slow and track_b now run
+   beside the vss and vdd tracks, and the MIMs' bottom plates reach vss through a riser each.
+
+   The first LVS of the drawn clock driver failed on xdel2br, which the script still drew at
+   0.97 um after the schematic had moved to 2 um. The layout scripts now share their drawing
+   procedures in layout/devices.tcl, and each builds in its own folder under build/layout, because
+   the sampler's script emptied build/layout and would have removed the clock driver.
+
+   signoff/reith.toml now gives reith_clkgen its layout, so every whole-circuit row runs on the
+   extracted clock driver as well as the extracted sampler. reith_top estimated no wire inside the
+   clock driver, and its estimates for run and the phase lines, which lie outside it, stay. The
+   sfdr bench at tt (tt and tt at 1.62 V, one ``signoff sim``) took 319.5 s of CPU with the
+   extracted clock driver and 308.8 s with its schematic, one after the other, 3.5 % more. It read
+   74.6 and 69.6 dB with the extracted clock driver, against 75.9 and 70.6 dB.
+
+Row of the drawn clock driver
+   signoff/reith_clkgen.toml holds the drawn clock driver to the time from phi1_b rising through
+   vdd/2 to phi2 rising through 0.5 V (clkgen_phase bench, the extracted clock driver into the
+   extracted sampler, the phase lines' wire estimates and the sampler's well junctions). The edge
+   needs phi2 at least 50 ps after the later gate has passed its input + 0.5 V, and the same
+   bench puts that crossing at most 182 ps after phi1_b (ss, 125 C, 1.62 V, with the first
+   drawn clock driver; 111 to 158 ps at the three corners now). So the row asks for at least
+   250 ps at every corner.
+
 Bias and buffer
 ~~~~~~~~~~~~~~~
 

@@ -1,4 +1,4 @@
-"""Draws the built sampler layout as a small PNG for the documents."""
+"""Draws a built layout (the sampler or the clock driver) as a small PNG for the documents."""
 import argparse
 import os
 import pathlib

@@ -5,38 +5,43 @@
 * the next gate's input edge, otherwise 60 to 90 mV past a rail at ss and -40 C.
 * Inside the gap the damping is NMOS gate capacitance rather than MIM, because the
 * MIM's high cap corner falls on the slow corners and stretched the slowest gap
-* from 0.58 to 0.65 ns.
+* from 0.58 to 0.65 ns. The drawn wiring adds 15 to 30 fF a net, so the stages from
+* clk to phi1 are wider than first drawn up (the input NAND's pull-ups three times, the
+* rest twice), with which phi1 fell 5.2 ns after clk at slow_cold once drawn. The MIMs
+* on input_stack, clk_b, clk_buf and track grew with them.
 
 * clock input, gated by run
 * The first gate is the NAND with run, so nothing inside the driver follows clk in
 * power-down. clk sits at the bottom of the stack: while run is low the stack node
 * is grounded whenever clk is high, and when run falls with clk low it is left near
-* vdd - Vth. The 20 fF holds the clk feedthrough on it to about 50 mV.
-xinp1 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinp2 clk_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vdd - Vth. The MIM holds the clk feedthrough on it, and the stack keeps its first
+* widths, because at twice them the feedthrough left xinn1 45 mV from the overstress
+* limit at fast_hot.
+xinp1 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xinp2 clk_b run vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xinn1 clk_b run input_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinn2 input_stack clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * run comes from a kit buffer whose output its own input edge kicks 60 to 75 mV past a
 * rail, which took xinp2 to 25 mV of the overstress limit at slow_cold. 20 fF holds it.
 xc_run run vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xc_input_stack input_stack vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xc_clk_b clk_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbufp clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xbufn clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xc_clk_buf clk_buf vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xtrackbp track_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackbn track_b clk_buf vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xc_input_stack input_stack vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc_clk_b clk_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xbufp clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xbufn clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xc_clk_buf clk_buf vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xtrackbp track_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrackbn track_b clk_buf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xc_track_b track_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xtrackp track track_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrackn track track_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc_track track vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc_track track vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * track phase
 * The NAND watches the hold driver's input (hold_slow), so the two phase drivers'
 * delays cancel in the gap. In each NAND the input that falls first is at the
 * bottom of the stack, which keeps the stack node from floating when it falls.
-xnand1p1 track_nand hold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnand1p2 track_nand track vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnand1p1 track_nand hold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand1p2 track_nand track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand1n1 track_nand hold_slow track_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnand1n2 track_stack track vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * Only the weakening pull-up holds track_nand when hold_slow rises, so undamped it
@@ -44,7 +49,7 @@ xnand1n2 track_stack track vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435
 xc_track_nand vss track_nand vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1.5 um pull-up against the damping keeps the turn-on edge, and so the gap, short
 xdel1ap track_delay track_nand vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdel1an track_delay track_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdel1an track_delay track_nand vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * Also slows the fall of track_delay, which otherwise kicks track_starve below vss
 * through the gate of xdel1bn and puts up to vdd + 85 mV across xdel1br at fast_hot.
 xc_track_delay vss track_delay vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
