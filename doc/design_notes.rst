@@ -169,6 +169,195 @@ Well grounded before the switch opens
    already 51, 84, 46 and 144 mV below its input, so the switch opens with a body bias that
    depends on the input. The rows ``well_open`` and ``well_open_high_supply`` hold the lead to at
    least 50 ps, and they fail on this clock driver.
+phi2 rose before the switch had opened
+   The hold NAND took track_slow, beside the path that makes phi1_b, so phi2 rose 23 to 106 ps
+   after phi1_b while the switch gates still stood 1.1 to 1.7 V above the inputs. Until a gate
+   passed vin + 0.5 V, xbulk tied its p-well to the input while xwellgnd pulled it to ground, so
+   the switch opened with a reverse body bias that depended on vin. The hold NAND now takes phi1_b
+   itself, so phi2 rises only after phi1_b has started the discharge, through the hold path's
+   four stages, and the starving device xdel2br sets how long after. The discharge takes 100 to
+   160 ps from phi1_b's mid-point to vin + 0.5 V over the conditions below. We sized xdel2br at
+   ss, -40 C and 1.98 V: at its old 0.97 um phi2 rose 252 ps after the later gate there, and at
+   2 um 181 ps, which left ff, 125 C with slow passives the tightest at 152 ps. The capacitor that
+   the stress run then asked for on hold_delay (next note) added about 30 ps everywhere.
+
+   The table gives the lead, the least time from the later gate passing its input + 0.5 V to
+   phi2 rising through 0.5 V, and the offset, the largest distance of either p-well from its
+   input at its own gate's crossing, over two sampling edges with each side at 0.25 V and two at
+   0.65 V. The runs are ``signoff sim`` of a sizing deck that was not committed (the extracted
+   sampler with the schematic clock driver, run held high, 8 ps steps), except tt before, which
+   is the same measurement on the whole macro. With phi2 late, xwellgnd is still off at the
+   crossing, so the offset that is left is the sampler's own: the falling gate couples into the
+   well as xbulk turns off.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Lead before
+        - Lead after
+        - Offset before
+        - Offset after
+      * - tt
+        - -83 ps
+        - 239 ps
+        - 51.1 mV
+        - 35.6 mV
+      * - slow_cold
+        - -140 ps
+        - 360 ps
+        - 84.5 mV
+        - 33.4 mV
+      * - fast_hot
+        - -48 ps
+        - 185 ps
+        - 46.1 mV
+        - 43.6 mV
+      * - ff, 125 C, 1.62 V
+        - -28 ps
+        - 268 ps
+        - 32.9 mV
+        - 34.7 mV
+      * - ss, 125 C, 1.62 V
+        - -96 ps
+        - 362 ps
+        - 35.0 mV
+        - 31.1 mV
+      * - ss, -40 C, 1.98 V
+        - -118 ps
+        - 215 ps
+        - 143.6 mV
+        - 39.7 mV
+      * - ff, 1.98 V, 125 C, slow passives
+        - -82 ps
+        - 181 ps
+        - 71.5 mV
+        - 44.3 mV
+      * - ss, 1.62 V, -40 C, fast passives
+        - -89 ps
+        - 364 ps
+        - 35.4 mV
+        - 32.7 mV
+
+   phi1_b still rises at least 326 ps ahead of phi2 (mid-points), and phi2 still falls at least
+   313 ps before phi1 rises as track starts, at every condition above. The change removes no cause
+   of a kick that a damping capacitor holds. xc_hold_nand holds the bump on hold_nand as its input
+   rises, and phi1_b's edge is faster than track_slow's, so every damping capacitor stays.
+
+   The benches at tt and the SFDR at fast_hot with vdd = 1.62 moved as below (``signoff sim``,
+   extracted sampler, schematic clock driver, buffer and bias, the controller's gate netlist in
+   Icarus; before at commit 6f18c12). The pedestal bench ran with two mismatch samples, because
+   its deck asks for statistical models, which ``signoff sim`` refuses with ``--samples 0``. The
+   draws follow the netlist's device order, so the two capacitors of the next note give the after
+   run other draws. Before they were added, the same run gave -0.237 and -0.276 mV and -4.93 and
+   -16.41 mV, against the same draws before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - ron.variation_pct, tt
+        - 4.158 %
+        - 3.762 %
+      * - sfdr.sfdr_db, tt
+        - 75.23 dB
+        - 74.66 dB
+      * - sfdr.sfdr_db, fast_hot, vdd = 1.62 V
+        - 62.91 dB
+        - 62.71 dB
+      * - function.error_mv, tt
+        - 0.255 mV
+        - 0.243 mV
+      * - function.gain, tt
+        - 0.8664
+        - 0.8664
+      * - pedestal.diff_mv, tt, two samples
+        - -0.241 and -0.259 mV
+        - -0.253 and -0.273 mV
+      * - pedestal.cm_offset_mv, tt, two samples
+        - -4.91 and -16.38 mV
+        - -10.24 and -10.02 mV
+
+hold_delay and run past the rails with phi1_b starting the hold path
+   With the hold NAND on phi1_b, the stress run at slow_cold put xdel2ap at 49.6 mV of the
+   overstress limit. phi1_b's edge drops hold_nand faster than track_slow did and kicked hold_delay
+   to -51 mV, where its NMOS capacitor is depleted. A PMOS capacitor to vdd (2/0.5 um), inverted
+   while the node is low, now sits beside it. The same runs showed the run input 60 to 75 mV past a
+   rail at its edges (xinp2 at 25.4 mV of the limit at slow_cold, xinn1 at 38.4 mV at tt), because
+   the kit buffer that drives run is kicked by its own input edge. A 20 fF MIM on run holds it.
+   Over the clock driver's devices the stress bench now gives 58.1 mV at tt (xdrv1bp), 52.9 mV at
+   slow_cold (xphi1offn) and 51.0 mV at fast_hot (xdrv1bp), with the schematic clock driver and
+   the extracted sampler.
+
+phi2_b drove nothing
+   Nothing in the sampler used phi2_b, so the clock driver drove a 4/2 um inverter and 30 fF of
+   estimated wire every cycle for no load. The port, its inverter, the sampler's port, the stub
+   track that the drawn sampler carried for it and its wire estimates in reith_top and the
+   sampler_ron bench are gone. The drawn sampler keeps the empty slot below phi2, so that its
+   other tracks stay where they were. The sampler's well junctions, which reith_top and the
+   sampler_ron bench each wrote out, now sit once in ip/reith_sampler_wells.spice on the sampler's
+   labelled well nets, and the sampler_ron bench gains the two deep n-well diodes that it lacked.
+   After this change the ron bench at tt read 4.430 % against 3.762 % just before it, with the
+   largest level's Ron 0.19 ohm higher (a 19 uV larger drop at 100 uA). We have not found what
+   moved it. The drawn sampler's extracted capacitances are unchanged to 0.1 fF.
+
+Drawn clock driver slower than its schematic
+   layout/reith_clkgen.tcl draws the clock driver as one row of devices in signal order, the
+   three phase drivers at the east end that faces the sampler's phase pins, with one metal 3
+   track a net in a channel below the row and the damping MIMs under the channel. The first
+   draft placed every MIM at the west end, so the tracks of phi1_b_nand, phi1_off and
+   track_early ran across the cell, and the extracted nets carried 15 to 39 fF (hold_slow 39 fF,
+   phi1_b_nand 37 fF, phi1 31 fF), about as much as the damping each node already had. With the
+   extracted sampler as its load, phi2 then rose through 0.5 V 905 ps after phi1_b at tt, against
+   349 ps with the schematic clock driver, and phi1_b rose 5.6 ns after clk fell at slow_cold,
+   against 2.9 ns. A track pitch of 1.6 um in place of 0.9 um raised every net, because the stubs
+   to the lower tracks grew more than the coupling between tracks fell. Each MIM now sits below
+   its net's first device, and the long nets around the phase drivers take the top tracks, whose
+   stubs are the shortest, which cut hold_slow to 29 fF and phi1_off to 16 fF. The drawn clock
+   driver is 163.5 x 41.1 um.
+
+   The latency still cost SFDR. With the extracted clock driver in the whole circuit, phi1 fell
+   5.2 ns after clk at slow_cold, the held value had that much less of the hold phase to settle in
+   before the bench read it, and the sfdr bench at slow_cold read 66.0 dB (HD3) against 82.0 dB
+   in the last CI run. Per stage, the worst were clk_b rising through the input NAND's 0.42 um
+   PMOS (1.39 ns), track_nand rising through 0.5 um (0.76 ns) and track_delay falling through
+   0.42 um (0.67 ns). The stages from clk to phi1 are now twice as wide (the input NAND 1.26 and
+   1.68 um, clk_buf 2.52/1.26 um, track_b 2/1.5 um, the track NAND's pull-ups 1 um, xdel1an
+   0.84 um), and phi1 falls 2.65 ns after clk at slow_cold (extracted; 2.43 ns in the old
+   schematic). phi2 still falls 1.25 ns before phi1 rises and phi1_b 0.31 ns before, there. The
+   sfdr bench at slow_cold then read 74.9 dB. The wider stages kicked their neighbours harder:
+   track went 63 mV past either rail at slow_cold and input_stack 66 mV below ground at tt, which
+   left xnand1n2 and xinn1 36 to 37 mV from the overstress limit. The MIMs on input_stack and
+   track are now 4 x 4 um and those on clk_b and clk_buf 3 x 3 um.
+
+   The first stress run on the extracted clock driver gave -6.7 mV at tt and -7.6 mV at fast_hot,
+   set by the phi2 driver. hold_slow, which only the 1 um pull-up holds at vdd through track, ran
+   beside phi1_b_nand and was kicked 81 mV over vdd as phi1_b_nand rose at the start of track,
+   and 1.7 fF from track_b reached it across two empty tracks. hold_slow and track_b now run
+   beside the vss and vdd tracks, and the MIMs' bottom plates reach vss through a riser each.
+
+   The first LVS of the drawn clock driver failed on xdel2br, which the script still drew at
+   0.97 um after the schematic had moved to 2 um. The layout scripts now share their drawing
+   procedures in layout/devices.tcl, and each builds in its own folder under build/layout, because
+   the sampler's script emptied build/layout and would have removed the clock driver.
+
+   signoff/reith.toml now gives reith_clkgen its layout, so every whole-circuit row runs on the
+   extracted clock driver as well as the extracted sampler. reith_top estimated no wire inside the
+   clock driver, and its estimates for run and the phase lines, which lie outside it, stay. The
+   sfdr bench at tt (tt and tt at 1.62 V, one ``signoff sim``) took 319.5 s of CPU with the
+   extracted clock driver and 308.8 s with its schematic, one after the other, 3.5 % more. It read
+   74.6 and 69.6 dB with the extracted clock driver, against 75.9 and 70.6 dB.
+
+Row of the drawn clock driver
+   signoff/reith_clkgen.toml holds the drawn clock driver to the time from phi1_b rising through
+   vdd/2 to phi2 rising through 0.5 V (clkgen_phase bench, the extracted clock driver into the
+   extracted sampler, the phase lines' wire estimates and the sampler's well junctions). The edge
+   needs phi2 at least 50 ps after the later gate has passed its input + 0.5 V, and the same
+   bench puts that crossing at most 182 ps after phi1_b (ss, 125 C, 1.62 V, with the first
+   drawn clock driver; 111 to 158 ps at the three corners now). So the row asks for at least
+   250 ps at every corner.
 
 Bias and buffer
 ~~~~~~~~~~~~~~~
