@@ -53,7 +53,7 @@ sfdr: venv layout ctrl
 # Each block's benches once at the crossings beyond the sign-off corners, outside CI. The corners run
 # side by side, one core each; doc/crossings.rst is written from their tables, failures too.
 CROSSINGS := ff_hot_low_supply ss_hot_low_supply ss_cold_high_supply ff_slow_passives ss_fast_passives
-CROSSING_BENCHES := function sfdr ron stress cmloop startup
+CROSSING_BENCHES := function sfdr ron stress edge cmloop startup
 
 crossings: venv layout ctrl
 	rm -rf build/crossings

@@ -141,9 +141,11 @@ Bottom plate and release node kicked at the start of track
    a depleted NMOS capacitor. That capacitor is now a PMOS to vdd, fully on while the node sits at
    vss, and the node stops at -39 mV. A capacitor on release_rail stalled ngspice at ss, 125 C,
    1.62 V, and a 24 um clamp pulled bot_clamp below vss at hold start, so both were dropped. On the
-   extracted sampler the sampler's own worst device now keeps 48.4 mV at tt, 50.3 at slow_cold,
-   58.8 at fast_hot, 62.2 at ff, 125 C, 1.62 V, 55.0 at ss, 125 C, 1.62 V and 40.6 at ss, -40 C,
-   1.98 V. What is left is the gate falling to -50 mV as the track phase starts (xdis's channel
+   extracted sampler the sampler's own worst device now keeps 48.4 mV at tt, 58.8 at fast_hot,
+   62.2 at ff, 125 C, 1.62 V, 55.0 at ss, 125 C, 1.62 V and 40.6 at ss, -40 C, 1.98 V. An earlier
+   version of this note gave 50.3 mV at slow_cold, which was wrong: the stress bench of the CI run
+   of c8f1775 puts the sampler's worst device at slow_cold at 35.3 mV (x33, xreldp2 as extracted,
+   VGD), and the widened stress bench at 36.1 mV (same device, old controller as kit cells). What is left is the gate falling to -50 mV as the track phase starts (xdis's channel
    charge through the cascode, then xpass's gate-drain capacitance) and release_rail lifted above
    vdd at hold start at ss, -40 C, 1.98 V.
 
@@ -168,7 +170,8 @@ Well grounded before the switch opens
    extracted sampler, schematic clock driver, controller in Icarus). At that moment the well is
    already 51, 84, 46 and 144 mV below its input, so the switch opens with a body bias that
    depends on the input. The rows ``well_open`` and ``well_open_high_supply`` hold the lead to at
-   least 50 ps, and they fail on this clock driver.
+   least 50 ps, and they failed on that clock driver. The next note gives the repair and the
+   figures after it.
 phi2 rose before the switch had opened
    The hold NAND took track_slow, beside the path that makes phi1_b, so phi2 rose 23 to 106 ps
    after phi1_b while the switch gates still stood 1.1 to 1.7 V above the inputs. Until a gate
@@ -663,9 +666,11 @@ Controller and the overstress limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The specification's overstress limit holds for the controller's kit cells as for every other
-transistor of the macro. Two decks judge them. ``ctrl_cells`` runs the whole macro with the
+transistor of the macro. Two decks judged them. ``ctrl_cells`` ran the whole macro with the
 controller as the kit's extracted cells, and its margin over the controller's devices is the figure
-of each attempt below. The per-cell deck of ``make cell-stress`` drives each kit cell type alone, so
+of each attempt below. The stress bench has since taken ``ctrl_cells`` in, with the full-scale tone
+and every mode change of both decks, and it gives the locked overstress row its figure over every
+device of the macro (``Stress deck's step limit`` above). The per-cell deck of ``make cell-stress`` drives each kit cell type alone, so
 that a cell can be judged before the flow is allowed to use it.
 
 The per-cell deck
@@ -845,9 +850,10 @@ What no kit flop avoids
    -183 mV for dfrtn_1, -153 mV for dlrtp_1, -161 mV for dlrbp_1, -207 mV for dlrtn_1, -211 mV for
    dfxtp_1 and -335 mV for dfstp_1. The clock gate that the plan asks for, dlclkp_1, keeps the
    same kind of latch and reads -112 to -183 mV over the corners in either deck, and nand2_1 ahead
-   of it -122 to -146 mV after en falls with clk low. The row ``ctrl_cells_overstress`` and the locked overstress row over the
-   merged deck therefore stay unmet with -188.6 mV at tt as the best figure; these runs do not show
-   whether a design of other cells could meet them.
+   of it -122 to -146 mV after en falls with clk low. The locked overstress row over the merged stress bench therefore stays
+   unmet, with -188.6, -184.5 and -147.8 mV over the controller's devices in the third attempt's
+   ``ctrl_cells`` runs as its best figures; these runs do not show whether a design of other cells
+   could meet it.
 
 Trapezoidal ringing at 0.1 ns steps
    The per-cell deck first stepped at most 0.1 ns. dfrtp_1's worst read -304 mV at tt there,

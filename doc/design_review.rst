@@ -320,3 +320,125 @@ kit's cells.
        in power-down with clk running.
      - Stretch row ``powerdown_stretch`` with the controller's extracted cells in the powerdown
        deck, and the testbench's check that no gated clock edge comes while en is low.
+
+Review of the second and third landings
+---------------------------------------
+
+The drawn sampler, the controller, the model and the datasheet were read against the plan after a
+clean CI run, and one reviewer worked the cases below from that run's waveforms and five short runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - phi2, which turns on xwellgnd, rose 23 to 106 ps after phi1_b while the main switch's gate
+       still stood 1.1 to 1.7 V above the input, so for 40 to 157 ps xbulk tied the p-well to the
+       input while xwellgnd pulled it to ground. The switch opened with the well 84 to 99 mV below
+       the input at slow_cold and 129 to 157 mV at ss, -40 C, 1.98 V.
+     - Technique broken; SFDR and Ron at risk
+     - The hold NAND takes phi1_b in place of track_slow, so phi2 rises only after the discharge
+       has started, and the starving device xdel2br (2 um), sized at ss, -40 C, 1.98 V, sets how
+       long after. The drawn clock driver keeps phi2 at least 250 ps behind phi1_b (design notes,
+       ``phi2 rose before the switch had opened`` and ``Row of the drawn clock driver``).
+     - Rows ``well_open`` (three corners) and ``well_open_high_supply`` (slow_cold at 1.98 V) on
+       the edge bench, which also prints ``well_offset_mv``; row ``phase_delay`` of the drawn
+       clock driver's own configuration.
+   * - M2
+     - As en fell, the clear and the clock reached the kit's mux2i_1 and a31o_2 together, both
+       series PMOS turned off and the inner node kept 2.1 to 2.3 V: -378.6, -384.0 and -201.7 mV
+       against the overstress limit at tt, slow_cold and fast_hot. The locked row passed because
+       its bench ran the controller as Verilog.
+     - Binding row, false pass
+     - The stress bench runs the whole macro with the controller as the kit's extracted cells and
+       scans every device; ``ctrl_cells`` is merged into it. A per-cell deck (``make
+       cell-stress``) judges each kit cell that the flow may use. Three recorded attempts (a
+       ripple counter on a restricted cell list, the flops' clock held low at the clear,
+       falling-edge ripple stages) brought the controller from -384.0 to -188.6 mV at worst. No
+       kit flop or latch avoids the trapped master node, so the locked row stays listed with its
+       best figure (design notes, ``Controller and the overstress limit``).
+     - Locked row ``overstress`` on the widened stress bench, listed in ``signoff/pending``; row
+       ``ctrl_cells_sequence`` on the same deck; ``doc/cell_stress.rst``.
+   * - M3
+     - The locked row's 3.9 mV at slow_cold was set by a buf_2 that exists only in the bench's
+       Icarus view of the controller. The pending reason quoted the sampler at 48.4 and 40.6 mV
+       and left out its 35.3 mV at slow_cold, and the design notes gave 50.3 mV there.
+     - False figure on a binding row
+     - The stress bench no longer holds the Icarus view or its stand-in buffers, and the pending
+       reason and the design notes now give the sampler's 35.3 mV at slow_cold.
+     - Locked row ``overstress``; ``signoff/pending``.
+   * - M4
+     - With an older Icarus first on PATH, ``make sfdr`` stopped because the Makefile compiled
+       the controller with the first iverilog while ngspice's d_cosim runs its own Icarus runtime.
+     - README's main command fails
+     - The Makefile takes iverilog and vvp from beside ngspice.
+     - ``make sfdr`` with /usr/bin first on PATH and an empty HOME (75.233 dB at tt).
+   * - M5
+     - ``doc/crossings.rst`` came from runs before the controller and before the held-error slope
+       fix, and showed held-error misses that were neither a row nor listed. The SAR's switched
+       sampling capacitor, and so its kickback, was never applied as a load.
+     - Stale record; an untested load
+     - ``make crossings`` is run again with the controller and the drawn clock driver, and each
+       miss that it shows is mended or listed. The kickback bench belongs to the part that draws
+       the buffer, which this part does not build.
+     - ``doc/crossings.rst``; the kickback bench is not built yet.
+
+Review of the plan for the drawn macro
+--------------------------------------
+
+The plan's new parts (the sampling-edge order, the controller inside the overstress limit, the drawn
+clock driver, buffer and bias, the assembled macro and CI's time) were read with the requirements and
+the sign-off command's rules. Each fault below is fixed in the plan. Q1, Q4 and Q5 concern parts
+that come after the clock driver (the drawn buffer, the CI budget of the three drawn blocks and the
+assembled macro); only Q2 and Q3 are built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A buffer drawn flat joins rep and sense inside the cell, so the loop-gain bench can no
+       longer break the loop, and the locked loop-stability row would stay on the schematic loop.
+     - Cannot be built; false verdict
+     - rep and sense are ports of the drawn buffer, joined in reith_top. Later part: the buffer
+       is not drawn yet.
+     - Not built yet.
+   * - Q2
+     - An edge row held only at the three CI corners misses ss, -40 C, 1.98 V, where the discharge
+       swing grows by a third while a starved delay gets faster.
+     - False pass of an own row
+     - The delay is sized at slow_cold with vdd = 1.98 V, and a row of the project's own holds
+       that crossing.
+     - Row ``well_open_high_supply`` on the edge bench.
+   * - Q3
+     - Sending the controller's cells to a row of the project's own leaves the locked overstress
+       row green while the macro breaks the limit; a ripple counter keeps flops whose stacks trap
+       charge too.
+     - False verdict on a binding row
+     - The stress bench runs the controller as extracted kit cells and scans every device; the
+       unmet row stays printed with its best figure.
+     - Locked row ``overstress``, listed in ``signoff/pending`` with its attempts.
+   * - Q4
+     - CI's budget started from 17 to 20 minutes, while the last recorded run took 1389 s and the
+       drawn blocks, their configurations and a whole-macro deck would take it near 48 minutes.
+     - CI time
+     - Budget re-based on 1389 s, 15 % for the three drawn blocks together, the macro's row on a
+       short deck. Later part: this part adds only the clock driver's configuration.
+     - CI's time per configuration in the README.
+   * - Q5
+     - The flow streams its GDS with the platform's copy of a clock-delay cell that differs from
+       the kit's, so the assembled macro would fail Magic's DRC.
+     - Cannot be built
+     - The assembly reads the kit's cells from PDK_ROOT first. Later part: the macro is not
+       assembled yet.
+     - Not built yet.

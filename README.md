@@ -171,6 +171,21 @@ with the drawn areas. The picture is drawn by `doc/plot_layout.py` from the buil
 
 ![Drawn sampler](doc/figures/reith_sampler.png)
 
+## Drawn clock driver
+
+`layout/reith_clkgen.tcl` draws the clock driver as one flat cell from the same device procedures
+(`layout/devices.tcl`), and `make layout` writes `build/layout/reith_clkgen.gds` beside the
+sampler. The stages stand in one row in signal order, from the run-gated clock input at the west end
+to the three phase drivers at the east end, which faces the sampler's phase pins. Each net has one
+metal 3 track in a channel below the row, and the damping MIMs sit below the channel under each
+net's first device. The cell is 163.5 x 41.1 um, and every port is labelled on metal 3.
+`signoff/reith_clkgen.toml` holds it, extracted and driving the extracted sampler, to the time from
+phi1_b rising to phi2 rising (row `phase_delay`, at least 250 ps), which keeps the p-well tied to
+the input until the switch has opened. The picture is drawn by `doc/plot_layout.py` from the built
+GDS.
+
+![Drawn clock driver](doc/figures/reith_clkgen.png)
+
 ## Blocks
 
 | Cell | File | Contents |
