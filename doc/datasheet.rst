@@ -132,8 +132,8 @@ that the row ``ready_delay`` holds at every corner, and the row ``ready_settled`
 common mode within 10 mV of its final value from ready on. The SAR should use held values only while
 ready is high. When en falls, run and ready fall within 2 ns, whether or not clk is running, because
 every flop is cleared asynchronously while en is low. They are released by the clock after en rises
-again, and an en pulse shorter than two falling edges leaves run low. The ``ctrl_cells`` deck shows
-these edges on the kit's extracted cells at every corner.
+again, and an en pulse shorter than two falling edges leaves run low. The stress deck shows these
+edges on the kit's extracted cells at every corner.
 
 ::
 
@@ -175,12 +175,14 @@ fast_hot (ff, 1.98 V, 125 C, low resistors and capacitors). The noise and power-
 125 C with each corner's process and supply, and ``sfdr_fast_low_supply`` runs at fast_hot with
 1.62 V. A row limited to one corner shows no figure at the others.
 
-The source column tells what was simulated. Every whole-circuit row runs on the sampler as Magic
-extracted it from the drawn layout (capacitance only), with the clock driver, buffer and bias as
-schematics with the kit's models, junction areas and estimated wire loads. The loop-gain and
+The source column tells what was simulated. Every whole-circuit row runs on the sampler and the
+clock driver as Magic extracted them from the drawn layouts (capacitance only), with the buffer and
+bias as schematics with the kit's models, junction areas and estimated wire loads. The loop-gain and
 start-up rows run on the buffer and bias alone. ``sampler_ron_flatness`` runs on the extracted
-sampler alone with the schematic clock driver. The controller runs as its gate netlist in Icarus in
-the long decks, as the kit's extracted cells in ``ctrl_cells`` and ``powerdown``, and as its settled
+sampler alone with the schematic clock driver, and ``phase_delay`` on the extracted clock driver
+into the extracted sampler. The controller runs as its gate netlist in Icarus in the sfdr,
+function, wakeup and pedestal decks, as the kit's extracted cells in the stress and powerdown
+decks, and as its settled
 state in the noise deck, whose operating point cannot decide the flops' state. The model rows come
 from the model bench, which also runs the transistor tone. A stretch row is a goal and gates
 nothing. Noise is an estimate from .noise,

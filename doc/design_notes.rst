@@ -362,6 +362,14 @@ Row of the drawn clock driver
    drawn clock driver; 111 to 158 ps at the three corners now). So the row asks for at least
    250 ps at every corner.
 
+   ``signoff run signoff/reith_clkgen.toml`` on the merge of the drawn clock driver into the
+   controller's and the stress bench's work read 651.6 ps at fast_hot, and up to 1149.9 ps over
+   the three corners (extracted clock driver and sampler). Its planted fault
+   (``tests/faults/early_phi2.patch``) puts the hold NAND back on track_slow in the netlist and
+   the layout; the row then read 231.1 to 343.2 ps and failed at fast_hot only. With the drawn
+   wiring the old order leaves phi2 later than the 23 to 106 ps that the review measured on the
+   schematic, so the fault is caught by a margin of 19 ps, and at fast_hot alone.
+
 Bias and buffer
 ~~~~~~~~~~~~~~~
 
@@ -1001,6 +1009,14 @@ Edge bench too slow at a 4 ps step limit
    lead then reads -83.1 ps as with 4 ps throughout, the offset 51.1 mV against 50.3 mV, and a run
    takes 20 to 47 s. The measurement fails where a crossing lies between points more than 10 ps
    apart.
+
+Edge window too short for the drawn clock driver
+   The first ``make crossings`` with the drawn clock driver gave no edge figure at ss, 125 C,
+   1.62 V or at ss, -40 C, 1.62 V with fast passives: the gate opened 4.5 ns after the clk edge,
+   past the end of the fine-step window at 4.45 ns, and the measurement refused the 36 to 100 ps
+   steps there. The drawn wiring and its wider stages put phi1 up to 3.4 ns after clk, and phi2 up
+   to 1.2 ns after phi1_b. The window now runs from 0.45 to 7.45 ns after each sampling edge, the
+   measurement looks 8 ns past each edge, and the record runs to 151 ns, 8.45 ns past the last one.
 
 Input level read after the switch opened
    The edge measurement first read each edge's input level at the gate crossing and found no edge

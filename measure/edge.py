@@ -16,7 +16,7 @@ class Edge:
     offset: float
 
 
-def sampling_edges(time, clock, vdd, side, gate, source, well, ground_gate, threshold=0.5, window=5e-9, step=10e-12):
+def sampling_edges(time, clock, vdd, side, gate, source, well, ground_gate, threshold=0.5, window=8e-9, step=10e-12):
     """Every falling clk edge at which the switch was on, with the gate's opening and the well ground's turn-on.
 
     The switch opens as its gate falls through source + threshold; the well is grounded as ground_gate

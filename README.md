@@ -54,13 +54,15 @@ theirs after ready.
 
 The table below is written by `doc/results.py` from the folders of the CI run named under it, and
 its netlist column from what each run simulated. Every whole-circuit row runs on the extracted
-sampler (Magic's extraction of `layout/reith_sampler.tcl`, capacitance only) with the clock driver,
-buffer and bias as schematics (transistors with the kit's models, junction areas and the estimated
-wire loads outside the sampler) and the controller in one of its three views. The row
-`sampler_ron_flatness` runs on the extracted sampler alone. The model rows come from the model
-bench, which fits the model and runs the transistor tone in the same bench; the controller's rows
-come from Icarus and the stock flow. Rows in `signoff/pending` are open; the verdict of each
-configuration is SIGNOFF OPEN (`reith`) and SIGNOFF PASS (`reith_sampler`).
+sampler and clock driver (Magic's extraction of `layout/reith_sampler.tcl` and
+`layout/reith_clkgen.tcl`, capacitance only) with the buffer and bias as schematics (transistors
+with the kit's models, junction areas and the estimated wire loads between the blocks) and the
+controller in one of its three views. The row `sampler_ron_flatness` runs on the extracted sampler
+alone, and `phase_delay` on the extracted clock driver into the extracted sampler. The model rows
+come from the model bench, which fits the model and runs the transistor tone in the same bench; the
+controller's rows come from Icarus and the stock flow. Rows in `signoff/pending` are open; the
+verdict of each configuration is SIGNOFF OPEN (`reith`) and SIGNOFF PASS (`reith_sampler`,
+`reith_clkgen`).
 
 The run: `.ci/run` (`make check`) on a fresh clone of commit c8f1775, 2026-12-25, with the
 distribution's python3 first on PATH and an empty HOME.
@@ -134,11 +136,12 @@ own target of 50 mV stand in `signoff/pending`.
 
 ### Wire loads
 
-The drawn sampler carries its own wiring. reith_top still estimates the wires outside it: 16 fF on
-each hold net (about 120 um of metal 2 from the sampler's hold pins to the follower gates), 30 fF
-on each of the four phase lines (about 250 um of metal 2 from the clock driver to both sides of the
-sampler), and 10 fF on run (about 80 um of metal 2 from the controller to the clock driver). The
-clock driver, buffer, bias and controller are not drawn yet, so their inner wiring is not counted.
+The drawn sampler and clock driver carry their own wiring. reith_top still estimates the wires
+between the blocks: 16 fF on each hold net (about 120 um of metal 2 from the sampler's hold pins to
+the follower gates), 30 fF on each of the three phase lines (about 250 um of metal 2 from the clock
+driver to both sides of the sampler), and 10 fF on run (about 80 um of metal 2 from the controller
+to the clock driver). The buffer, bias and controller are not drawn yet, so their inner wiring is
+not counted.
 
 ### CI time
 
@@ -195,7 +198,7 @@ GDS.
 | reith_buffer | ip/reith_buffer.spice | PMOS followers, current sources, output MIMs, held and fast replicas, OTA, power-down |
 | reith_bias | ip/reith_bias.spice | beta multiplier with res_high_po, start-up, power-down |
 | reith_ctrl | rtl/reith_ctrl.sv; ip/reith_ctrl.spice (generated) | en synchroniser, ready counter, clock gate; through the stock OpenROAD flow on sky130hd |
-| reith_top | ip/reith_top.spice | the five blocks wired, the sampler's well junctions, and the wire loads outside the sampler |
+| reith_top | ip/reith_top.spice | the five blocks wired, the sampler's well junctions (ip/reith_sampler_wells.spice), and the wire loads between the blocks |
 
 The benches are plain ngspice decks in `benches/`. Each feeds the macro through 100 ohm a side,
 clk through 50 ohm with 0.1 ns edges and vref through 1 kOhm, and loads each output with a 0.5 pF
@@ -208,8 +211,10 @@ The controller reaches the decks in one of three views of the same gate netlist.
 `ip/reith_ctrl.spice`, with each kit cell's VPWR and VPB on vdd and VGND and VNB on vss. The long
 decks include `benches/ctrl_cosim.spice`, in which Icarus runs the gate-level Verilog of that netlist
 (`make ctrl` writes and compiles it) through ngspice's d_cosim, with bridges at vdd/2 and 0.1 ns
-edges, and run and ready leave through kit buffers at transistor level. `ctrl_cells` and
-`powerdown` include `ip/reith_ctrl.spice` itself, as the kit's extracted cells. The noise deck
+edges, and run and ready leave through kit buffers at transistor level; sfdr, function, wakeup and
+pedestal use this view. The stress and powerdown decks include `ip/reith_ctrl.spice` itself, as the
+kit's extracted cells, so the overstress scan reaches every transistor of the controller and none of
+the Icarus view's stand-in buffers. The noise deck
 includes `benches/ctrl_settled.spice`, the state that every wake-up ends in, because an operating
 point cannot decide the state of the flops and Icarus cannot be restarted for a second analysis.
 `ctrl_sim` runs the self-checking testbench and the reset test in `tests/ctrl/` on the RTL and on the
@@ -235,9 +240,11 @@ so the older `libs.tech/ngspice` library does not load them.
 
 `signoff run signoff/reith.toml` runs every bench of the whole macro at the three corners (tt; ss at
 1.62 V and -40 C with high resistors and capacitors; ff at 1.98 V and 125 C with low ones), with
-fixed-seed mismatch where a row asks for it, on the extracted sampler and the other blocks as
-schematics. `signoff run signoff/reith_sampler.toml` holds the drawn sampler to DRC, LVS and
-extraction and runs the sampler alone for its on-resistance spread. The last line of each is the
+fixed-seed mismatch where a row asks for it, on the extracted sampler and clock driver and the
+other blocks as schematics. `signoff run signoff/reith_sampler.toml` holds the drawn sampler to DRC,
+LVS and extraction and runs the sampler alone for its on-resistance spread, and
+`signoff run signoff/reith_clkgen.toml` does the same for the drawn clock driver with its
+phi1_b-to-phi2 delay into the extracted sampler. The last line of each is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending` with its reason.
 
@@ -252,7 +259,7 @@ Both make a virtual environment under `build/venv` from the pinned `requirements
 because a distribution's python3 refuses a bare `pip install`. Where `python3 -m venv` is missing,
 install the distribution's python3-venv package first. `make sfdr` prints the typical SFDR from one
 run of the sfdr bench. `make check` runs the tests of the measurement code, then `signoff run` on
-every configuration in `signoff/`, after `make layout` has drawn the sampler under `build/layout`
+every configuration in `signoff/`, after `make layout` has drawn the sampler and the clock driver under `build/layout`
 and `make ctrl` has compiled the controller for Icarus, then prints the open items. CI runs the same through `.ci/run`. `make crossings` runs each block's
 shortest benches at five crossings beyond the sign-off corners and writes `doc/crossings.rst`,
 `make figures` draws the datasheet's figures from single bench runs, `make sweeps` runs the model's
