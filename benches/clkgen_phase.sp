@@ -27,6 +27,14 @@ rclk clk 0 50
 * clk: 40 MHz, 0.1 ns edges, high is track
 iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n)
 
+* Steps of a few ps only where they are needed, as in the edge bench: from 0.45 to 7.45 ns after
+* each falling clk edge a 25 GHz square wave, which drives nothing, sets a breakpoint every 20 ps,
+* and ngspice then steps about 4 ps; elsewhere the step limit is 100 ps.
+vwindow window 0 pulse(0 1 18n 10p 10p 7n 25n)
+afine window fine fine_steps
+.model fine_steps square(cntl_array=[0 0.4 0.6 1] freq_array=[1e6 1e6 25e9 25e9] out_low=0 out_high=1 rise_time=1p fall_time=1p)
+rfine fine 0 1k
+
 * inp low and inn high for the edges at 17.6 and 42.6 ns, swapped as track starts at 55 ns
 iinp 0 inp pwl(0 2.5m 55n 2.5m 55.2n 6.5m)
 iinn 0 inn pwl(0 6.5m 55n 6.5m 55.2n 2.5m)
@@ -34,7 +42,7 @@ iinn 0 inn pwl(0 6.5m 55n 6.5m 55.2n 2.5m)
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn) v(xdut.phi1_b) v(xdut.phi2) v(xdut.xsampler.gate_p) v(xdut.xsampler.gate_n)
-tran 2p 106n 0 5p
+tran 1p 106n 0 100p
 let half = v(vdd)[0] / 2
 let gate_p = v(xdut.xsampler.gate_p) - v(inp)
 let gate_n = v(xdut.xsampler.gate_n) - v(inn)

@@ -370,6 +370,11 @@ Row of the drawn clock driver
    wiring the old order leaves phi2 later than the 23 to 106 ps that the review measured on the
    schematic, so the fault is caught by a margin of 19 ps, and at fast_hot alone.
 
+   The bench first stepped at most 5 ps over its whole 106 ns, 80 s for the three corners. It now
+   keeps the edge bench's window of 4 ps steps from 0.45 to 7.45 ns after each falling clk edge and
+   100 ps elsewhere: 28 s, and the row reads 651.41 ps at fast_hot against 651.61 ps, and 1149.8 ps
+   at most against 1149.9 ps (``signoff run --only spec``, three corners side by side).
+
 Bias and buffer
 ~~~~~~~~~~~~~~~
 
