@@ -910,6 +910,20 @@ A fault that the model could not see
    pfet_01v8 with the replicas left LVT, which gives 31.8 dB in the model and 34.4 dB on the
    transistors against 75.9 and 77.0 dB without it.
 
+The model bench without the well junctions
+   When the sampler's well junctions moved out of reith_top into their own file, which reith_top
+   includes, the model bench kept writing its decks from reith_top with every .include taken out,
+   so the first CI run after it (fresh clone of ffdd3c1) stopped with "unknown subckt
+   reith_sampler_wells", gave no model_sfdr or model_sfdr_floor, and the planted fault
+   regular_vt_followers could catch nothing. No bench or test that we had run since the move
+   reads the model. The model's decks now take the wells' file beside reith_top. ``signoff sim``
+   of the model bench at tt then gave 75.87 dB from the model against 78.75 dB from the
+   transistors (extracted sampler and clock driver), a difference of 2.88 dB against the 3 dB of
+   model_sfdr. In the last CI run that ran the model (c8f1775, schematic clock driver) the
+   transistors read 75.2 dB and the model 75.8 dB. The transistors have gained 3.5 dB at tt since,
+   over the drawn clock driver and the edge repair, and the model, whose HD3 comes from the
+   buffer's static curve (75.6 dB alone), has not; we have not traced which change gave the gain.
+
 Benches
 ~~~~~~~
 

@@ -46,10 +46,12 @@ def project_text(relative):
 
 
 def macro():
-    """reith_top, the bench fixture (source impedances, reference, SAR load), the controller's Icarus view
-    and en, as the benches use them. signoff fills in $ROOT for its own decks, and the model for its own."""
+    """reith_top with the sampler's well junctions that it includes, the bench fixture (source impedances,
+    reference, SAR load), the controller's Icarus view and en, as the benches use them. signoff fills in
+    $ROOT for its own decks, and the model for its own."""
     controller = project_text("benches/ctrl_cosim.spice").replace("$ROOT", str(ROOT))
-    return "\n".join((project_text("ip/reith_top.spice"), project_text("benches/fixture.spice"), controller,
+    return "\n".join((project_text("ip/reith_sampler_wells.spice"), project_text("ip/reith_top.spice"),
+                      project_text("benches/fixture.spice"), controller,
                       project_text("benches/enable.spice")))
 
 
