@@ -58,6 +58,7 @@ CROSSING_BENCHES := function sfdr ron stress edge cmloop startup
 crossings: venv layout ctrl
 	rm -rf build/crossings
 	mkdir -p build/crossings
+	echo "$$(git describe --always --dirty) $$(date -u +%F)" > build/crossings/run.txt
 	@for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner -j 1 \
 			> build/crossings/$$corner.log 2>&1 & \

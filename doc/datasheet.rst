@@ -150,57 +150,57 @@ kit's slow and fast corners with a 5 % derate, and its gate netlist is what the 
 Supply and power-down
 ---------------------
 
-The macro runs from one supply of 1.62 to 1.98 V over -40 to 125 C. At tt it takes 1.87 mW at
+The macro runs from one supply of 1.62 to 1.98 V over -40 to 125 C. At tt it takes 1.92 mW at
 40 MS/s into the stated load, most of it in the two followers.
 
 With en low the bias is off, the OTA's tail is off, the current-source gates are pulled to vdd and
 small NMOS devices pull both outputs to vss. The clock driver's first gate is a NAND with run, so
 nothing inside the macro follows clk in power-down, and the controller's flops sit behind the kit's
 clock gate with a NAND of clk and en ahead of it. The supply current with en low at 125 C, with the
-controller as the kit's extracted cells, is 0.71 uA at tt and 0.11 uA at slow_cold (process and
-supply of the corner), but 6.8 uA at fast_hot. That misses the 2 uA stretch goal, and most of it is
+controller as the kit's extracted cells, is 0.66 uA at tt and 0.10 uA at slow_cold (process and
+supply of the corner), but 6.4 uA at fast_hot. That misses the 2 uA stretch goal, and most of it is
 leakage of the clock driver's wide devices.
 
 After en rises, the bias current is within 5 % of its final value in 70 to 193 ns, and the output
 common mode is within 10 mV of its final value from 153 ns (fast_hot) to 378 ns (slow_cold) on, as
-the wake-up figure below shows. The settled common mode sits 7 to 10 mV below vref, because the
+the wake-up figure below shows. The settled common mode sits 6 to 9 mV below vref, because the
 loop sees about half of the common-mode pedestal.
 
 Electrical characteristics
 --------------------------
 
-Every row of both sign-off configurations is listed with its limit and its figure at each corner.
+Every row of the three sign-off configurations is listed with its limit and its figure at each corner.
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
 fast_hot (ff, 1.98 V, 125 C, low resistors and capacitors). The noise and power-down rows run at
-125 C with each corner's process and supply, and ``sfdr_fast_low_supply`` runs at fast_hot with
-1.62 V. A row limited to one corner shows no figure at the others.
+125 C with each corner's process and supply, ``sfdr_fast_low_supply`` runs at fast_hot with
+1.62 V, and ``well_open_high_supply`` at slow_cold with 1.98 V. A row limited to one corner shows no figure at the others.
 
 The source column tells what was simulated. Every whole-circuit row runs on the sampler and the
 clock driver as Magic extracted them from the drawn layouts (capacitance only), with the buffer and
 bias as schematics with the kit's models, junction areas and estimated wire loads. The loop-gain and
 start-up rows run on the buffer and bias alone. ``sampler_ron_flatness`` runs on the extracted
 sampler alone with the schematic clock driver, and ``phase_delay`` on the extracted clock driver
-into the extracted sampler. The controller runs as its gate netlist in Icarus in the sfdr,
-function, wakeup and pedestal decks, as the kit's extracted cells in the stress and powerdown
-decks, and as its settled
-state in the noise deck, whose operating point cannot decide the flops' state. The model rows come
-from the model bench, which also runs the transistor tone. A stretch row is a goal and gates
-nothing. Noise is an estimate from .noise,
-because ngspice has no periodic noise analysis.
+into the extracted sampler. The controller runs as the kit's extracted cells in the stress and
+powerdown decks, as its settled state in the noise deck, whose operating point cannot decide the
+flops' state, and as its gate netlist in Icarus in the other whole-circuit decks. The model rows
+come from the model bench, which also runs the transistor tone. A stretch row is a goal and gates
+nothing. Noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 .. include:: electrical_table.rst
 
 The rows that are not met yet are these:
 
-- ``overstress_target`` is the project's own margin of 50 mV. The worst device keeps 3.9 mV at
-  slow_cold, the kit buffer through which the controller's Icarus view drives run, whose first-stage
-  node the bridge's 0.1 ns edge lifts 96 mV above vdd, and 17.9 mV at tt (the fast replica's source
-  as vcs slews at enable). The specification's own overstress row, at 0 mV, is met.
+- ``overstress``, the specification's limit of vdd + 100 mV on every terminal voltage of every
+  device, reads -180.1, -185.6 and -152.8 mV at tt, slow_cold and fast_hot over the stress bench,
+  with the controller as the kit's extracted cells. The kit's flops and latches trap charge on a
+  node of their master latch each time they store a 1: the flop xstage_1 (dfrtn_1) sets it at tt
+  and the clock gate (dlclkp_1) at the other two corners. Three recorded attempts on the
+  controller left it unmet; the design notes give them and the analysis. Outside the controller
+  the worst device keeps 18.0, 50.9 and 32.2 mV (the buffer's fast replica source at tt and
+  fast_hot, a sampler device at slow_cold).
+- ``overstress_target`` is the project's own margin of 50 mV over the same bench, and is set by
+  the same devices.
 - ``powerdown_stretch`` misses its 2 uA at fast_hot, as described above. It is a stretch goal.
-- ``ctrl_cells_overstress`` holds the controller's own extracted cells, which the stress deck runs
-  as the Icarus view, to the same margin over the ``ctrl_cells`` deck. It reads -378.6, -384.0 and
-  -201.7 mV at tt, slow_cold and fast_hot: internal nodes of the kit's mux2i_1 and a31o_2 go past
-  the supply as en falls, 2.10 V across a device at a 1.62 V supply at slow_cold.
 
 Curves
 ------

@@ -370,6 +370,15 @@ Row of the drawn clock driver
    wiring the old order leaves phi2 later than the 23 to 106 ps that the review measured on the
    schematic, so the fault is caught by a margin of 19 ps, and at fast_hot alone.
 
+   In the CI run of 457322c (extracted sampler and clock driver, controller in Icarus) the edge
+   bench read a lead of 664.9, 991.7 and 540.5 ps at tt, slow_cold and fast_hot, and 604.4 ps at
+   slow_cold with 1.98 V, against 239, 360, 185 and 215 ps with the schematic clock driver in the
+   table above; the well offset read 36.0, 33.4, 43.1 and 39.8 mV. ``make crossings`` on 79d48aa
+   read 537 to 1015 ps over the five crossings. phase_delay, from phi1_b to phi2, read 785.4,
+   1150 and 651.4 ps in that run, against 349 ps at tt with the schematic clock driver (note
+   "Drawn clock driver slower than its schematic"), which is where the extra lead comes from. The
+   offset, the sampler's own, moved by at most 0.5 mV.
+
    The bench first stepped at most 5 ps over its whole 106 ns, 80 s for the three corners. It now
    keeps the edge bench's window of 4 ps steps from 0.45 to 7.45 ns after each falling clk edge and
    100 ps elsewhere: 28 s, and the row reads 651.41 ps at fast_hot against 651.61 ps, and 1149.8 ps
@@ -863,10 +872,15 @@ What no kit flop avoids
    -183 mV for dfrtn_1, -153 mV for dlrtp_1, -161 mV for dlrbp_1, -207 mV for dlrtn_1, -211 mV for
    dfxtp_1 and -335 mV for dfstp_1. The clock gate that the plan asks for, dlclkp_1, keeps the
    same kind of latch and reads -112 to -183 mV over the corners in either deck, and nand2_1 ahead
-   of it -122 to -146 mV after en falls with clk low. The locked overstress row over the merged stress bench therefore stays
-   unmet, with -188.6, -184.5 and -147.8 mV over the controller's devices in the third attempt's
-   ``ctrl_cells`` runs as its best figures; these runs do not show whether a design of other cells
-   could meet it.
+   of it -122 to -146 mV after en falls with clk low. The locked overstress row over the merged
+   stress bench therefore stays unmet, with -188.6, -184.5 and -147.8 mV over the controller's
+   devices in the third attempt's ``ctrl_cells`` runs as its best figures; these runs do not show
+   whether a design of other cells could meet it. In the CI run of 457322c the merged stress bench,
+   with the extracted sampler and clock driver, read -180.1, -185.6 and -152.8 mV at tt, slow_cold
+   and fast_hot: the trap above in xstage_1 (dfrtn_1, X3) at tt, and the clock gate's latch
+   (dlclkp_1, X15, 1.905 V at 1.62 V and 2.231 V at 1.98 V) at the other two. ``make crossings``
+   on 79d48aa read -131.2 to -229.2 mV, the clock gate at every crossing, -229.2 mV at ss, -40 C,
+   1.98 V.
 
 Trapezoidal ringing at 0.1 ns steps
    The per-cell deck first stepped at most 0.1 ns. dfrtp_1's worst read -304 mV at tt there,

@@ -60,79 +60,88 @@ with the kit's models, junction areas and the estimated wire loads between the b
 controller in one of its three views. The row `sampler_ron_flatness` runs on the extracted sampler
 alone, and `phase_delay` on the extracted clock driver into the extracted sampler. The model rows
 come from the model bench, which fits the model and runs the transistor tone in the same bench; the
-controller's rows come from Icarus and the stock flow. Rows in `signoff/pending` are open; the
+controller's rows come from Icarus and the stock flow, and `ctrl_cells_sequence` from the stress
+bench. Rows in `signoff/pending` are open; the
 verdict of each configuration is SIGNOFF OPEN (`reith`) and SIGNOFF PASS (`reith_sampler`,
 `reith_clkgen`).
 
-The run: `.ci/run` (`make check`) on a fresh clone of commit c8f1775, 2026-12-25, with the
+The run: `.ci/run` (`make check`) on a fresh clone of commit 457322c, 2026-12-25, with the
 distribution's python3 first on PATH and an empty HOME.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| held_gain_typical | 0.85 to 1 | 0.866 |  |  | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| held_error | at most 2 mV | 0.255 mV | 0.305 mV | 0.225 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| sfdr | at least 60 dB | 75.2 dB | 82.0 dB | 68.5 dB | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| ron_flatness | at most 10 % | 4.158 % | 5.829 % | 1.800 % | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| overstress | at least 0 mV | 17.9 mV | 3.930 mV | 31.8 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| pedestal_sigma | at most 3 mV, sigma of 30 samples | 0.055 mV |  |  | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| wakeup_cm | at most 10 mV | 1.028 mV | 3.344 mV | 0.543 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| power | at most 3.6 mW | 1.869 mW |  |  | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| noise | at most 200 uV | 128.2 uV (temp=125) | 115.7 uV (temp=125) | 141.2 uV (temp=125) | extracted sampler; schematic clock driver, buffer, bias; controller's settled state | pass |
-| model_sfdr | at most 3 dB | 0.559 dB |  |  | model | pass |
-| sfdr_stretch | at least 66 dB, stretch | 75.2 dB | 82.0 dB | 68.5 dB | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | stretch, gates nothing |
-| powerdown_stretch | at most 2 uA, stretch | 0.707 uA (temp=125) | 0.108 uA (temp=125) | 6.796 uA (temp=125) | extracted sampler; schematic clock driver, buffer, bias; controller as the kit's extracted cells | stretch, gates nothing |
+| held_gain_typical | 0.85 to 1 | 0.866 |  |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| held_error | at most 2 mV | 0.195 mV | 0.257 mV | 0.258 mV | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| sfdr | at least 60 dB | 78.7 dB | 73.2 dB | 69.0 dB | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| ron_flatness | at most 10 % | 4.542 % | 6.126 % | 2.615 % | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| overstress | at least 0 mV | -180.1 mV | -185.6 mV | -152.8 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | open (signoff/pending) |
+| pedestal_sigma | at most 3 mV, sigma of 30 samples | 0.048 mV |  |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| wakeup_cm | at most 10 mV | 1.156 mV | 3.607 mV | 0.598 mV | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| power | at most 3.6 mW | 1.924 mW |  |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| noise | at most 200 uV | 128.2 uV (temp=125) | 115.7 uV (temp=125) | 141.2 uV (temp=125) | extracted clock driver, sampler; schematic buffer, bias; controller's settled state | pass |
+| model_sfdr | at most 3 dB | 2.875 dB |  |  | model | pass |
+| sfdr_stretch | at least 66 dB, stretch | 78.7 dB | 73.2 dB | 69.0 dB | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | stretch, gates nothing |
+| powerdown_stretch | at most 2 uA, stretch | 0.664 uA (temp=125) | 0.101 uA (temp=125) | 6.391 uA (temp=125) | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | stretch, gates nothing |
 | cm_loop_stability | at least 60 deg | 67.6 deg | 68.7 deg | 66.0 deg | schematic bias, buffer | pass |
 | bias_startup | at most 1000 ns | 99.6 ns | 192.9 ns | 69.8 ns | schematic bias, buffer | pass |
 | ctrl_bench | at most 0 | 0.000 |  |  | controller RTL and gate netlist in Icarus | pass |
 | ctrl_reset | at most 0 | 0.000 |  |  | controller RTL and gate netlist in Icarus | pass |
 | ctrl_routed | at most 0 | 0.000 |  |  | controller through the stock flow | pass |
-| ctrl_slack_slow | at least 0 ns | 0.716 ns |  |  | controller through the stock flow | pass |
-| ctrl_slack_fast | at least 0 ns | 0.178 ns |  |  | controller through the stock flow | pass |
-| sfdr_fast_low_supply | at least 60 dB |  |  | 62.9 dB (vdd=1.62) | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| overstress_target | at least 50 mV | 17.9 mV | 3.930 mV | 31.8 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | open (signoff/pending) |
-| pwell_forward_bias | at most 300 mV | 80.1 mV | 96.7 mV | 91.7 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| noise_operating_point | at least 0.8 | 0.847 (temp=125) | 0.859 (temp=125) | 0.830 (temp=125) | extracted sampler; schematic clock driver, buffer, bias; controller's settled state | pass |
-| cm_offset | -30 to 30 mV | -8.393 mV | -7.287 mV | -9.655 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| cm_offset_mismatch | -30 to 30 mV, 3sigma of 30 samples | -18.8 mV; 1.964 mV |  |  | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| ready_delay | at most 1000 ns | 818.7 ns | 818.8 ns | 818.6 ns | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| ready_settled | at most 10 mV | 1.053 mV | 3.344 mV | 0.569 mV | extracted sampler; schematic clock driver, buffer, bias; controller's gate netlist in Icarus | pass |
-| ctrl_cells_sequence | at most 0 | 0.000 | 0.000 | 0.000 | extracted sampler; schematic clock driver, buffer, bias; controller as the kit's extracted cells | pass |
-| ctrl_cells_overstress | at least 0 mV | -378.6 mV | -384.0 mV | -201.7 mV | extracted sampler; schematic clock driver, buffer, bias; controller as the kit's extracted cells | open (signoff/pending) |
+| ctrl_slack_slow | at least 0 ns | 0.581 ns |  |  | controller through the stock flow | pass |
+| ctrl_slack_fast | at least 0 ns | 0.167 ns |  |  | controller through the stock flow | pass |
+| sfdr_fast_low_supply | at least 60 dB |  |  | 63.0 dB (vdd=1.62) | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| overstress_target | at least 50 mV | -180.1 mV | -185.6 mV | -152.8 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | open (signoff/pending) |
+| pwell_forward_bias | at most 300 mV | 82.1 mV | 97.0 mV | 94.3 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | pass |
+| well_open | at least 50 ps | 664.9 ps | 991.7 ps | 540.5 ps | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| well_open_high_supply | at least 50 ps |  | 604.4 ps (vdd=1.98) |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| noise_operating_point | at least 0.8 | 0.847 (temp=125) | 0.860 (temp=125) | 0.830 (temp=125) | extracted clock driver, sampler; schematic buffer, bias; controller's settled state | pass |
+| cm_offset | -30 to 30 mV | -7.897 mV | -6.287 mV | -9.335 mV | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| cm_offset_mismatch | -30 to 30 mV, 3sigma of 30 samples | -18.3 mV; 2.418 mV |  |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| ready_delay | at most 1000 ns | 818.7 ns | 818.7 ns | 818.6 ns | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| ready_settled | at most 10 mV | 1.156 mV | 3.607 mV | 0.598 mV | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| ctrl_cells_sequence | at most 0 | 0.000 | 0.000 | 0.000 | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | pass |
 | ctrl_netlist_current | at most 0 | 0.000 |  |  | controller through the stock flow | pass |
-| model_sfdr_floor | at least 60 dB | 75.8 dB |  |  | model | pass |
-| sampler_ron_flatness | at most 10 % | 3.898 % | 5.742 % | 2.572 % | extracted sampler; schematic clock driver | pass |
+| model_sfdr_floor | at least 60 dB | 75.9 dB |  |  | model | pass |
+| sampler_ron_flatness | at most 10 % | 3.445 % | 5.627 % | 2.307 % | extracted sampler; schematic clock driver | pass |
+| phase_delay | at least 250 ps | 785.4 ps | 1150 ps | 651.4 ps | extracted clock driver, sampler | pass |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
 fast_hot (ff, 1.98 V, 125 C, low resistors and capacitors). The noise and power-down rows run at
-125 C at each corner's process and supply, and `sfdr_fast_low_supply` at fast_hot with 1.62 V. The
-crossings beyond these corners are in `doc/crossings.rst`, from runs before the controller was
-placed.
+125 C at each corner's process and supply, `sfdr_fast_low_supply` at fast_hot with 1.62 V, and
+`well_open_high_supply` at slow_cold with 1.98 V. The crossings beyond these corners are in
+`doc/crossings.rst`, from `make crossings` on commit 79d48aa with the controller as the kit's
+extracted cells and the drawn clock driver; that page lists each miss with what stands for it.
 
 Beside the noise row, the model's kT/C estimate of the hold and output nodes alone is 78.6 uV at tt
-(model bench, same run). The model gives 75.8 dB of SFDR at tt against 75.2 dB from the transistors
-in the same bench, and a Ron spread of 4.04 %. The controller's flow run took 81 s and gives 31
-cells. In `ctrl_cells`, run rises 1.01, 1.75 and 0.79 ns after its falling clk edge at tt,
-slow_cold and fast_hot, ready 1.03, 1.80 and 0.80 ns after its edge, and en low drops both within
-0.97, 1.55 and 0.76 ns.
+(model bench, same run). The model gives 75.9 dB of SFDR at tt against 78.7 dB from the transistors
+in the same bench, 2.9 dB apart against the 3 dB of `model_sfdr`, and a Ron spread of 3.73 %. The
+controller's flow run took 79 s and gives 31 cells. In the stress bench, with the controller as the
+kit's extracted cells, run rises at most 1.18, 2.16 and 0.89 ns after its falling clk edge at tt,
+slow_cold and fast_hot, ready 0.85, 1.47 and 0.64 ns after its edge, and en low drops both within
+0.97, 1.50 and 0.76 ns. The edge bench puts the well's release (`well_open`) 664.9, 991.7 and
+540.5 ps after the switch's gate has passed its input + 0.5 V, and either p-well at most 36.0,
+33.4 and 43.1 mV from its input at that moment (39.8 mV at slow_cold with 1.98 V).
 
 ### Overstress
 
 The overstress margin is vdd + 100 mV less the worst VGS, VGD, VDS or VGB of any device over the
-stress bench, which toggles en and drives a full-scale tone. The device that sets it:
+stress bench: the whole macro with the controller as the kit's extracted cells, a full-scale tone,
+and en rising with clk low and high, falling with clk high, low and stopped, and a pulse shorter
+than a period, every device scanned. The devices that set it in the run above:
 
-| Corner | Extracted sampler, before the controller | With the controller (the run above) |
+| Corner | Whole macro | Outside the controller |
 |---|---|---|
-| tt | 17.8 mV, buffer xloop.xsr (VDS, fast replica source) | 17.9 mV, buffer xloop.xsr (VDS) |
-| slow_cold | 35.5 mV, sampler xreldp2 (VGD, extracted as x33) | 3.9 mV, controller view's run buffer xrunbuf.x3 (VGS) |
-| fast_hot | 27.2 mV, buffer xloop.xsr (VDS) | 31.8 mV, buffer xloop.xsr (VDS) |
+| tt | -180.1 mV, flop xstage_1 (dfrtn_1), its master's clocked PMOS x3 (VDS) | 18.0 mV, buffer xloop.xsr (VDS, fast replica source) |
+| slow_cold | -185.6 mV, clock gate xclock_gate (dlclkp_1), its latch's PMOS x15 (VDS) | 50.9 mV, sampler x50 as extracted (VGS) |
+| fast_hot | -152.8 mV, clock gate xclock_gate (dlclkp_1), x15 (VDS) | 32.2 mV, buffer xloop.xsr (VDS) |
 
-At slow_cold the margin is now set by the kit buffer through which the Icarus view's run leaves.
-The bridge's 0.1 ns edge lifts that buffer's first-stage node 96 mV above vdd. The stress deck
-runs the controller as its Icarus view, so the row `ctrl_cells_overstress` scans the controller's
-own extracted cells over the `ctrl_cells` deck. It reads -378.6, -384.0 and -201.7 mV at tt,
-slow_cold and fast_hot, set by internal nodes of the kit's mux2i_1 (2.10 V across a device at
-1.62 V, as en falls with clk stopped) and a31o_2 (as en falls with clk high). Both that row and our
-own target of 50 mV stand in `signoff/pending`.
+The kit's flops and latches trap charge on a node of their master latch each time they store a 1,
+2.08 V across a device at a 1.8 V supply at tt, and every kit flop and latch has that stack
+(design notes, "What no kit flop avoids"; each kit cell alone in `doc/cell_stress.rst`). Three
+recorded attempts on the controller did not bring it inside the limit, so the locked `overstress`
+row and our own target of 50 mV (`overstress_target`) stand in `signoff/pending`, with their best
+figures and the attempts. At the crossings the margin is -229.2 mV at worst (ss, -40 C, 1.98 V, the
+clock gate).
 
 ### Wire loads
 
@@ -147,14 +156,16 @@ not counted.
 
 | Configuration | Part | Time |
 |---|---|---|
-| everything | `.ci/run` from a fresh clone, venv included | 1389 s |
-| reith | spec rows, three corners and 30 mismatch samples, the model bench, ctrl_sim, ctrl_flow and ctrl_cells | 1053 s |
-| reith | planted faults (swapped OTA inputs, late ready, regular-VT followers) | 224 s |
-| reith_sampler | DRC 8 s, LVS 2 s, extraction 2 s, sampler_ron 72 s, planted fault 4 s | 88 s |
+| everything | `.ci/run` from a fresh clone, venv, tests, layouts and controller view included | 1101 s |
+| set-up | venv, `make test`, both layouts, the controller's Icarus view | 27 s |
+| reith | spec rows, three corners and 30 mismatch samples, the model bench, ctrl_sim and ctrl_flow | 753 s |
+| reith | planted faults (swapped OTA inputs, late ready, regular-VT followers) | 193 s |
+| reith_clkgen | DRC 6 s, LVS 1 s, extraction 1 s, clkgen_phase 35 s, planted fault 37 s | 72 s |
+| reith_sampler | DRC 5 s, LVS 1 s, extraction 1 s, sampler_ron 52 s, planted fault 3 s | 55 s |
 
-These come from the run above, on 8 cores with nothing else running. Within the reith spec rows,
-the longest runs were ctrl_cells (279 to 414 s a corner, the controller as the kit's extracted cells
-with every node saved for the terminal scan), the stress bench and the model bench.
+These come from the run above, on 8 cores with nothing else running, read from the time stamps of
+its log and signoff's own times per group. Each simulation runs on one thread; we have not timed
+the run on fewer cores.
 
 The datasheet's figures are drawn by `doc/plot_figures.py` from the waveforms of the CI run named
 above, and the model's SFDR curves by `doc/sweeps.py` from `make sweeps`; each figure names its run.
