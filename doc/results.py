@@ -85,9 +85,15 @@ def table(folder):
     found = {}
     for record in values:
         corner, condition = record["corner"], record["condition"]
-        cell = figure(record["value"], record["unit"]) + (f" ({condition})" if condition else "")
         cells = found.setdefault(record["row"], {})
-        cells[corner] = f"{cells[corner]}; {cell}" if corner in cells else cell
+        if specs.get(record["row"], {}).get("statistic") == "3sigma" and corner in cells:
+            # signoff gives the two ends, mean less and mean plus three sigma
+            low, high = sorted((cells[corner][1], record["value"]))
+            cells[corner] = (f"{figure(low, '')} to {figure(high, record['unit'])}" + (f" ({condition})" if condition else ""), None)
+            continue
+        cell = figure(record["value"], record["unit"]) + (f" ({condition})" if condition else "")
+        cells[corner] = (f"{cells[corner][0]}; {cell}" if corner in cells else cell, record["value"])
+    found = {row: {corner: text for corner, (text, _) in cells.items()} for row, cells in found.items()}
     lines = []
     for row, spec in specs.items():
         cells = found.get(row)

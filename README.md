@@ -96,7 +96,7 @@ distribution's python3 first on PATH and an empty HOME.
 | well_open_high_supply | at least 50 ps |  | 604.4 ps (vdd=1.98) |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | noise_operating_point | at least 0.8 | 0.847 (temp=125) | 0.860 (temp=125) | 0.830 (temp=125) | extracted clock driver, sampler; schematic buffer, bias; controller's settled state | pass |
 | cm_offset | -30 to 30 mV | -7.897 mV | -6.287 mV | -9.335 mV | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
-| cm_offset_mismatch | -30 to 30 mV, 3sigma of 30 samples | -18.3 mV; 2.418 mV |  |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
+| cm_offset_mismatch | -30 to 30 mV, 3sigma of 30 samples | -18.3 to 2.418 mV |  |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | ready_delay | at most 1000 ns | 818.7 ns | 818.7 ns | 818.6 ns | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | ready_settled | at most 10 mV | 1.156 mV | 3.607 mV | 0.598 mV | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | ctrl_cells_sequence | at most 0 | 0.000 | 0.000 | 0.000 | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | pass |
