@@ -101,22 +101,12 @@ def scope(entry):
     return f" ({'; '.join(notes)})" if notes else ""
 
 
-def pending():
-    """{row: reason} of the whole-circuit configuration's open rows in signoff/pending."""
-    open_rows = {}
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        key, _, reason = line.partition(" ")
-        if key.startswith("reith:spec:"):
-            open_rows[key.split(":", 2)[2]] = reason.strip()
-    return open_rows
-
-
-def misses(names, results, specs):
+def misses(names, found, specs):
     """Each missed verdict, with what stands for it: an open row, a stretch, or a row not held there."""
-    listed = pending()
+    listed = {row for config, row in results.pending() if config == "reith"}
     text = []
-    for row in dict.fromkeys(entry[0] for name in names for entry in results[name]):
-        missed = [name for name in names for entry in results[name] if entry[0] == row and entry[5].startswith("missed")]
+    for row in dict.fromkeys(entry[0] for name in names for entry in found[name]):
+        missed = [name for name in names for entry in found[name] if entry[0] == row and entry[5].startswith("missed")]
         if not missed:
             continue
         entry = specs.get(row, {})
@@ -147,11 +137,11 @@ def main(argv):
         return 2
     runs, benches = pathlib.Path(argv[1]), argv[2:]
     settings = corners()
-    results, broken, devices, held = {}, {}, {}, {}
+    found, broken, devices, held = {}, {}, {}, {}
     for name in settings:
         folder = runs / name
         try:
-            results[name] = rows(folder)
+            found[name] = rows(folder)
         except CrossingError as error:
             broken[name] = [("all", str(error))]
             continue
@@ -182,23 +172,23 @@ def main(argv):
             ", and " + (", ".join(f"``{cell}``" for cell in netlists) or "no other cell") + " as their netlists.", ""]
     out += table(["Crossing", "Process", "vdd", "Temperature", "Resistors and capacitors"],
                  [[name, corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C", f"{corner['res']}"] for name, corner in settings.items()])
-    names = [name for name in settings if name in results]
+    names = [name for name in settings if name in found]
     order = []
     for name in names:
-        order += [row[0] for row in results[name] if row[0] not in order]
+        order += [row[0] for row in found[name] if row[0] not in order]
     specs = entries_of("benches/crossings.toml")
     body = []
     for row in order:
-        limit = next(entry[4] for name in names for entry in results[name] if entry[0] == row) + scope(specs.get(row, {}))
+        limit = next(entry[4] for name in names for entry in found[name] if entry[0] == row) + scope(specs.get(row, {}))
         cells = []
         for name in names:
-            entry = next((entry for entry in results[name] if entry[0] == row), None)
+            entry = next((entry for entry in found[name] if entry[0] == row), None)
             cells.append(f"{entry[1]:.4g} {entry[2]}, {verdict(entry[5])}" if entry else "not run")
         body.append([f"``{row}``", limit] + cells)
     out += ["Results", "-------", ""]
     if body:
         out += table(["Row", "Limit"] + names, body)
-    out += misses(names, results, specs)
+    out += misses(names, found, specs)
     lines = [f"- {name}: {line}" for name in names for line in devices.get(name, [])]
     if lines:
         out += ["The stress bench names the device with the largest terminal voltage and the largest p-well forward", "bias:", ""] + lines + [""]

@@ -77,23 +77,38 @@ def judged(folder):
     return {item["name"]: item["status"] for item in json.loads(report.read_text())["checks"]["spec"]["items"]}, figures(folder)
 
 
+def corner_cells(specs, values):
+    """{row: {corner: text}} of a run's figures. signoff gives a three-sigma row two figures, the mean less
+    and the mean plus three sigma, which read as a range; other figures at one corner are listed, each
+    with its condition where the conditions differ."""
+    found = {}
+    for record in values:
+        found.setdefault(record["row"], {}).setdefault(record["corner"], []).append(record)
+    cells = {}
+    for row, corners in found.items():
+        for corner, records in corners.items():
+            if specs.get(row, {}).get("statistic") == "3sigma" and len(records) == 2:
+                low, high = sorted(record["value"] for record in records)
+                text = f"{figure(low, '')} to {figure(high, records[0]['unit'])}" + where(records[0])
+            elif len({record["condition"] for record in records}) > 1:
+                text = "; ".join(figure(record["value"], record["unit"]) + where(record) for record in records)
+            else:
+                text = "; ".join(figure(record["value"], record["unit"]) for record in records) + where(records[0])
+            cells.setdefault(row, {})[corner] = text
+    return cells
+
+
+def where(record):
+    """The condition of a figure beside it, as ' (temp=125)'."""
+    return f" ({record['condition']})" if record["condition"] else ""
+
+
 def table(folder):
     name = folder.name
     status, values = judged(folder)
     status.update({row: "open (signoff/pending)" for config, row in pending() if config == name and row in status})
     specs, benches = entries_of(f"signoff/{name}.toml"), entries_of(f"signoff/{name}.toml", "bench")
-    found = {}
-    for record in values:
-        corner, condition = record["corner"], record["condition"]
-        cells = found.setdefault(record["row"], {})
-        if specs.get(record["row"], {}).get("statistic") == "3sigma" and corner in cells:
-            # signoff gives the two ends, mean less and mean plus three sigma
-            low, high = sorted((cells[corner][1], record["value"]))
-            cells[corner] = (f"{figure(low, '')} to {figure(high, record['unit'])}" + (f" ({condition})" if condition else ""), None)
-            continue
-        cell = figure(record["value"], record["unit"]) + (f" ({condition})" if condition else "")
-        cells[corner] = (f"{cells[corner][0]}; {cell}" if corner in cells else cell, record["value"])
-    found = {row: {corner: text for corner, (text, _) in cells.items()} for row, cells in found.items()}
+    found = corner_cells(specs, values)
     lines = []
     for row, spec in specs.items():
         cells = found.get(row)
@@ -191,21 +206,11 @@ def datasheet_rows(folder):
     opened = {row for config, row in pending() if config == name}
     config = f"signoff/{name}.toml"
     specs, benches = entries_of(config), entries_of(config, "bench")
-    found = {}
-    for record in values:
-        found.setdefault(record["row"], {}).setdefault(record["corner"], []).append((record["value"], record["unit"], record["condition"]))
+    found = corner_cells(specs, values)
     rows = []
     for row, spec in specs.items():
         bench = spec["figure"].split(".")[0]
-        cells = {}
-        for corner, figures in found.get(row, {}).items():
-            condition = figures[0][2]
-            if spec.get("statistic") == "3sigma" and len(figures) == 2:
-                low, high = sorted(value for value, _, _ in figures)
-                text = f"{figure(low, '')} to {figure(high, figures[0][1])}"
-            else:
-                text = "; ".join(figure(value, unit) for value, unit, _ in figures)
-            cells[corner] = text + (f" ({condition})" if condition else "")
+        cells = dict(found.get(row, {}))
         if row in opened:
             verdict = "open"
         elif spec.get("stretch"):
