@@ -89,7 +89,7 @@ Ports
    * - en
      - digital in
      - high is on
-     - low powers the macro down, asynchronous
+     - low powers the macro down, asynchronous, and must be low while the supply comes up
    * - ready
      - digital out
      - vdd logic
@@ -142,6 +142,10 @@ edges on the kit's extracted cells at every corner.
    run   _______/~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~~~~\______
    ready _______________________ ... ___/~~~~~~~~~~~~~~~\______
                 <-- 2 falling edges --><-- 31 falling edges -->
+
+en must be held low while the supply comes up, because the controller is cleared by en low and by
+nothing else. With en high during power-up (en tied to vdd, say) the flops start in whatever state
+they wake in, and ready can rise before the outputs have settled.
 
 The controller is clocked through the kit's clock gate, enabled by en, so none of its flops toggles
 in power-down. It was taken through the stock OpenROAD flow on sky130hd with a 25 ns clock at the

@@ -36,7 +36,7 @@ synchronises en to the clock and raises ready once the outputs have settled. The
 | inp, inn | analog in | 0.45 V common mode, 0.8 Vpp differential | tracked while clk is high |
 | outp, outn | analog out | 1.2 V common mode | each drives 0.5 pF |
 | clk | digital in | 40 MHz, 50 % duty | high is track, the falling edge samples |
-| en | digital in | high is on | low powers the macro down |
+| en | digital in | high is on | low powers the macro down, and must be low while the supply comes up |
 | vref | analog in | 1.2 V | output common-mode reference, a gate input only |
 | ready | digital out | vdd logic | high once the outputs have settled after en rises |
 
@@ -47,6 +47,9 @@ phase. ready rises 31 falling edges later, twice the slowest settling of the out
 the wakeup bench at every corner). When en falls, run and ready fall within 2 ns, whether clk runs
 or not, because every flop is cleared asynchronously while en is low. The controller's flops are
 clocked through the kit's clock gate, enabled by en, so nothing in it toggles in power-down.
+en must be held low while the supply comes up, because only en low clears the controller. With
+en high during power-up the flops wake in any state, and ready can rise before the outputs have
+settled.
 The SAR should take held values only while ready is high, and the sfdr and function benches read
 theirs after ready.
 
@@ -140,8 +143,9 @@ The kit's flops and latches trap charge on a node of their master latch each tim
 (design notes, "What no kit flop avoids"; each kit cell alone in `doc/cell_stress.rst`). Three
 recorded attempts on the controller did not bring it inside the limit, so the locked `overstress`
 row and our own target of 50 mV (`overstress_target`) stand in `signoff/pending`, with their best
-figures and the attempts. At the crossings the margin is -229.2 mV at worst (ss, -40 C, 1.98 V, the
-clock gate).
+figures and the attempts. Over the five crossings that `make crossings` runs, the margin is
+-229.2 mV at worst (ss, -40 C, 1.98 V, the clock gate). The row also fails at ff, -40 C, 1.98 V
+(low resistors and capacitors), a crossing that those five do not include.
 
 ### Wire loads
 
