@@ -173,9 +173,9 @@ on the same machine with nothing else of ours running, gave the same tables and 
 1b28cf5 it took 1395 s (set-up 24 s, reith 918 s of spec rows and 267 s of faults, reith_clkgen
 107 s, reith_sampler 78 s). On e477673, which changed documents only, it took 1773 s (set-up 36 s,
 reith 1343 s and 237 s, reith_clkgen 86 s, reith_sampler 69 s), which is over the 25 minutes. In
-that run the stress bench's three decks start about 200 s into the spec rows and take 850 to
-1130 s each, so they alone run for the last 490 s. The tt deck alone on the idle machine afterwards
-took 850 s. Each simulation runs on one thread; we have not timed the run on fewer cores.
+that run the stress bench's three decks start about 200 s into the spec rows and take 845 to
+1130 s each, and for their last 475 s nothing else runs. The tt deck alone on the idle machine
+afterwards took 850 s. Each simulation runs on one thread; we have not timed the run on fewer cores.
 
 The datasheet's figures are drawn by `doc/plot_figures.py` from the waveforms of the CI run named
 above, and the model's SFDR curves by `doc/sweeps.py` from `make sweeps`; each figure names its run.
