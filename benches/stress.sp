@@ -6,6 +6,17 @@
 * at slow_cold a 20 ps step limit read every block's worst terminal voltage within 7 mV of a 4 ps
 * limit in a fifth of the time, and over the whole deck the margin within 4 mV of 15 ps.
 .option reltol=1e-3
+* KLU in place of the default sparse solver: with the deck's 2,821 equations the transient of its
+* first 40 ns ran 1.9 times as fast, and its first 160 ns with the operating point 1.4 times, which
+* keeps each corner inside signoff's 30 minutes for a run while the other benches share the cores.
+.option klu
+
+* The clock gate's latch has no reset, and the NAND of clk and en holds its clock high while en is
+* low, so nothing sets it before en rises and the operating point picks its state. It starts
+* holding 0, which reads the lower margin at tt and slow_cold and the same at fast_hot: in the
+* clock period after en rises its PMOS x15 then takes the deck's worst VDS at tt and slow_cold.
+* The measurement fails unless this node starts low.
+.ic v(xdut.xctrl.xclock_gate.a_642_307)=0 v(xdut.xctrl.xclock_gate.a_476_413)={vdd}
 
 * clk: 40 MHz, 0.1 ns edges, high is track; 43 cycles, then held low from 1067.6 ns
 iclk 0 clk pulse(0 {vdd / 50} 5n 0.1n 0.1n 12.4n 25n 43)

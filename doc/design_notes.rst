@@ -653,6 +653,54 @@ Shortened stress deck missed the controller's worst state
    decides which stack traps charge. The deck keeps the ctrl_cells deck's states: en falls with clk
    high after ready, and with clk low and with the clock stopped each one count after run.
 
+Stress runs cut at signoff's 30 minutes
+   The CI run of 398aaf6 on the project's CI machine failed the spec group after 2395 s. The part
+   of its output that was kept names no row, and its time fits the three stress runs cut at
+   signoff's 30 minutes for a run, after which make stops before reith_clkgen and reith_sampler.
+   On this machine the CI run of the same commit took 1175 to 1791 s for them, started about 220 s
+   into the spec rows with the other runs on the remaining cores, against 850 s for the tt run
+   alone. Each time point solves the 2,821 equations of the macro with the controller's extracted
+   cells, and the 20 ps step limit sets the points (59,735 at tt). A coarser limit does not serve:
+   at 50 ps (runs of the deck as signoff wrote it for that CI run, the whole record, eight runs at
+   once) the worst device read 85 mV higher at fast_hot and single devices of the controller moved
+   by up to 316 mV. KLU in place of ngspice's default sparse solver took the transient of the
+   deck's first 40 ns at slow_cold from 13.9 to 7.5 s (two runs at once), and its first 160 ns with
+   the operating point from 112 to 82 s (three at once). The deck now uses KLU.
+
+Clock gate's latch woke in the solver's state
+   The clock gate's latch (dlclkp_1) has no reset, and the NAND of clk and en ahead of it holds its
+   clock high while en is low, so the latch stays shut from power-up until the first clk edge after
+   en rises, in the state that the operating point gave it. In the CI run of 398aaf6 that was 1 at
+   tt and 0 at slow_cold and fast_hot; with KLU it was 0 at tt and fast_hot, and midway, both nodes
+   at 0.68 V, at slow_cold. Holding 0, the latch takes en's 1 in the clock period after en rises,
+   and its PMOS x15 then reads the deck's worst VDS at tt. Runs of the whole deck with KLU and each
+   state set by .ic (the deck as signoff wrote it for that CI run: extracted sampler and clock
+   driver, schematic buffer and bias, the controller's extracted cells; six runs at once, 503 to
+   849 s of transient each) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Latch holds 0
+        - Latch holds 1
+      * - tt
+        - -216.7 mV, xclock_gate.x15 VDS at 30.73 ns
+        - -182.9 mV, xstage_1.x3 VDS
+      * - slow_cold
+        - -185.6 mV, xclock_gate.x15 VDS at 42.73 ns
+        - -163.7 mV, xstage_1.x3 VDS
+      * - fast_hot
+        - -162.6 mV, xclock_enable.x5 VDS at 860.47 ns
+        - -162.6 mV, the same device
+
+   Neither state missed an edge of run or ready, and outside the controller the worst device moved
+   by at most 1.0 mV between them. The deck now sets the latch to 0 by .ic, and the measurement
+   fails unless the latch's node starts low. With the latch in the same state the solver alone
+   moved the margin by 0 mV at slow_cold (-185.552 mV with both), 2.8 mV at tt (-180.1 against
+   -182.9 mV, latch at 1) and 9.8 mV at fast_hot (-152.8 against -162.6 mV, latch at 0), through
+   the controller's trapped-charge peaks, as a change of step limit does.
+
 Controller leakage in power-down
    With the controller's extracted cells in the powerdown deck, the supply current at fast_hot and
    125 C rose from 6.74 to 8.00 uA. The clock gate keeps the flops still, so the 1.26 uA is the

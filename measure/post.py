@@ -89,6 +89,7 @@ def ron_bench(plot, args):
 
 def stress_bench(plot, args):
     vdd = supply(plot)
+    stress.starts_low(plot, args.starts_low, vdd)
     devices = stress.devices(args.netlist)
     extremes = stress.terminal_extremes(plot, devices)
     worst = stress.worst(extremes)
@@ -277,6 +278,8 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=10e-3, help="wakeup: settling band for settle_ns, V")
     parser.add_argument("--ready-count", type=int, default=31, help="stress: falling edges from run to ready")
     parser.add_argument("--within", type=float, default=3e-9, help="stress: a run or ready edge counts if it comes this soon, s")
+    parser.add_argument("--starts-low", action="append", default=[], metavar="NODE",
+                        help="stress: a node that the deck sets low at the operating point; the run fails unless it starts low")
     parser.add_argument("--levels", type=float, nargs=2, default=(0.25, 0.65), help="edge: the two input levels of each side, V")
     parser.add_argument("--edges", type=int, default=2, help="edge: sampling edges needed at each level of each side")
     parser.add_argument("--window", type=float, default=50e-9, help="startup: the final value is the mean of this last span, s")
@@ -289,7 +292,7 @@ def main(argv=None):
         plot = waveform.read_plots(path, kind) if args.bench in EVERY_RUN else waveform.read_plot(path, kind)
         figures = measure(plot, args)
     except (waveform.WaveformError, sampling.SamplingError, spectrum.SpectrumError, fit.FitError, ron.RonError,
-            stress.NetlistError, loop.LoopError) as error:
+            stress.NetlistError, stress.StateError, loop.LoopError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

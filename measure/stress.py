@@ -16,6 +16,10 @@ class NetlistError(Exception):
     """The netlist can't be read or names a node that the waveforms lack."""
 
 
+class StateError(Exception):
+    """A node that the deck sets at the operating point did not start there."""
+
+
 @dataclasses.dataclass
 class Device:
     name: str
@@ -143,6 +147,16 @@ def worst(extremes):
     if not extremes:
         raise NetlistError("no terminal voltage to judge")
     return max(extremes, key=lambda item: item.volts)
+
+
+def starts_low(plot, nodes, vdd):
+    """Each node that the deck sets low at the operating point must be in the record and start below vdd / 10."""
+    for node in nodes:
+        if node not in plot:
+            raise NetlistError(f"the waveforms lack the node {node}, which the deck sets low at the operating point")
+        first = float(np.asarray(plot[node])[0])
+        if first > vdd / 10:
+            raise StateError(f"{node} starts at {first:.3f} V, where the deck sets it low")
 
 
 def margin_mv(extremes, vdd):

@@ -274,6 +274,24 @@ def test_stress_without_a_ready_to_check_fails(tmp_path, capsys):
     assert "ready" in err
 
 
+@pytest.mark.parametrize("start, code", [(0.0, 0), (VDD, 1), (None, 1)])
+def test_stress_fails_unless_a_node_set_low_starts_low(tmp_path, capsys, start, code):
+    # the latch node that the deck's .ic sets low: at 0 V, at vdd, or missing from the record
+    time, columns = controller_record(ready_count=5)
+    found = macro_columns(time, columns)
+    if start is not None:
+        found["v(xdut.xctrl.latch)"] = np.where(time < 1e-9, start, VDD - start)
+    write_transient(tmp_path / "stress.raw", time, **found)
+    result, values, err = run(capsys, "stress", "--dir", tmp_path, "--ready-count", 5, "--netlist", MACRO_NETLIST,
+                              "--starts-low", "xdut.xctrl.latch")
+    assert result == code
+    if code:
+        assert values == {}
+        assert "xdut.xctrl.latch" in err
+    else:
+        assert values["misses"] == 0
+
+
 def function_record(path, planted, sampling_delay=2e-9, gain=0.9):
     """A 1.875 MHz tone through a held output that lags the clk edge, with the pins rippled at each edge.
 
