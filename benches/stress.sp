@@ -10,6 +10,10 @@
 * first 40 ns ran 1.9 times as fast, and its first 160 ns with the operating point 1.4 times, which
 * keeps each corner inside signoff's 30 minutes for a run while the other benches share the cores.
 .option klu
+* With KLU the operating point's Newton iterations need more than the default 100 at tt and
+* fast_hot, where ngspice fell back to gmin stepping and, at fast_hot, to a transient that left
+* stack nodes up to 209 mV from the operating point; with 500 it converges at each corner.
+.option itl1=500
 
 * The clock gate's latch has no reset, and the NAND of clk and en holds its clock high while en is
 * low, so nothing sets it before en rises and the operating point picks its state. It starts

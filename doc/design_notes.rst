@@ -665,7 +665,12 @@ Stress runs cut at signoff's 30 minutes
    once) the worst device read 85 mV higher at fast_hot and single devices of the controller moved
    by up to 316 mV. KLU in place of ngspice's default sparse solver took the transient of the
    deck's first 40 ns at slow_cold from 13.9 to 7.5 s (two runs at once), and its first 160 ns with
-   the operating point from 112 to 82 s (three at once). The deck now uses KLU.
+   the operating point from 112 to 82 s (three at once). The deck now uses KLU. Its operating
+   point then took more than ngspice's default 100 Newton iterations at tt and fast_hot, so ngspice
+   fell back to gmin stepping, and at fast_hot to its transient operating point, which left stack
+   nodes of the clock driver and the flops up to 209 mV from the operating point; signoff noted it
+   in the CI run of dd24be8. With 500 iterations (itl1) the operating point converges at each
+   corner without either.
 
 Clock gate's latch woke in the solver's state
    The clock gate's latch (dlclkp_1) has no reset, and the NAND of clk and en ahead of it holds its
