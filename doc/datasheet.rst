@@ -195,10 +195,12 @@ nothing. Noise is an estimate from .noise, because ngspice has no periodic noise
 The rows that are not met yet are these:
 
 - ``overstress``, the specification's limit of vdd + 100 mV on every terminal voltage of every
-  device, reads -180.1, -185.6 and -152.8 mV at tt, slow_cold and fast_hot over the stress bench,
+  device, reads -216.7, -185.6 and -162.6 mV at tt, slow_cold and fast_hot over the stress bench,
   with the controller as the kit's extracted cells. The kit's flops and latches trap charge on a
-  node of their master latch each time they store a 1: the flop xstage_1 (dfrtn_1) sets it at tt
-  and the clock gate (dlclkp_1) at the other two corners. Three recorded attempts on the
+  node of their master latch each time they store a 1. The clock gate (dlclkp_1), whose latch has
+  no reset and wakes in either state, sets it at tt and slow_cold in the clock period after en
+  rises, with the bench starting the latch at 0, the state that reads the lower margin; the clock
+  enable's and2_1 sets it at fast_hot as en falls with clk high. Three recorded attempts on the
   controller left it unmet; the design notes give them and the analysis. Outside the controller
   the worst device keeps 18.0, 50.9 and 32.2 mV (the buffer's fast replica source at tt and
   fast_hot, a sampler device at slow_cold).

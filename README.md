@@ -68,7 +68,7 @@ bench. Rows in `signoff/pending` are open; the
 verdict of each configuration is SIGNOFF OPEN (`reith`) and SIGNOFF PASS (`reith_sampler`,
 `reith_clkgen`).
 
-The run: `.ci/run` (`make check`) on a fresh clone of commit 457322c, 2026-12-25, with the
+The run: `.ci/run` (`make check`) on a fresh clone of commit 258dac1, 2026-12-25, with the
 distribution's python3 first on PATH and an empty HOME.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
@@ -77,7 +77,7 @@ distribution's python3 first on PATH and an empty HOME.
 | held_error | at most 2 mV | 0.195 mV | 0.257 mV | 0.258 mV | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | sfdr | at least 60 dB | 78.7 dB | 73.2 dB | 69.0 dB | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | ron_flatness | at most 10 % | 4.542 % | 6.126 % | 2.615 % | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
-| overstress | at least 0 mV | -180.1 mV | -185.6 mV | -152.8 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | open (signoff/pending) |
+| overstress | at least 0 mV | -216.7 mV | -185.6 mV | -162.6 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | open (signoff/pending) |
 | pedestal_sigma | at most 3 mV, sigma of 30 samples | 0.048 mV |  |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | wakeup_cm | at most 10 mV | 1.156 mV | 3.607 mV | 0.598 mV | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | power | at most 3.6 mW | 1.924 mW |  |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
@@ -93,8 +93,8 @@ distribution's python3 first on PATH and an empty HOME.
 | ctrl_slack_slow | at least 0 ns | 0.581 ns |  |  | controller through the stock flow | pass |
 | ctrl_slack_fast | at least 0 ns | 0.167 ns |  |  | controller through the stock flow | pass |
 | sfdr_fast_low_supply | at least 60 dB |  |  | 63.0 dB (vdd=1.62) | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
-| overstress_target | at least 50 mV | -180.1 mV | -185.6 mV | -152.8 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | open (signoff/pending) |
-| pwell_forward_bias | at most 300 mV | 82.1 mV | 97.0 mV | 94.3 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | pass |
+| overstress_target | at least 50 mV | -216.7 mV | -185.6 mV | -162.6 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | open (signoff/pending) |
+| pwell_forward_bias | at most 300 mV | 81.9 mV | 96.8 mV | 94.3 mV | extracted clock driver, sampler; schematic buffer, bias; controller as the kit's extracted cells | pass |
 | well_open | at least 50 ps | 664.9 ps | 991.7 ps | 540.5 ps | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | well_open_high_supply | at least 50 ps |  | 604.4 ps (vdd=1.98) |  | extracted clock driver, sampler; schematic buffer, bias; controller's gate netlist in Icarus | pass |
 | noise_operating_point | at least 0.8 | 0.847 (temp=125) | 0.860 (temp=125) | 0.830 (temp=125) | extracted clock driver, sampler; schematic buffer, bias; controller's settled state | pass |
@@ -134,9 +134,13 @@ than a period, every device scanned. The devices that set it in the run above:
 
 | Corner | Whole macro | Outside the controller |
 |---|---|---|
-| tt | -180.1 mV, flop xstage_1 (dfrtn_1), its master's clocked PMOS x3 (VDS) | 18.0 mV, buffer xloop.xsr (VDS, fast replica source) |
-| slow_cold | -185.6 mV, clock gate xclock_gate (dlclkp_1), its latch's PMOS x15 (VDS) | 50.9 mV, sampler x50 as extracted (VGS) |
-| fast_hot | -152.8 mV, clock gate xclock_gate (dlclkp_1), x15 (VDS) | 32.2 mV, buffer xloop.xsr (VDS) |
+| tt | -216.7 mV, clock gate xclock_gate (dlclkp_1), its latch's PMOS x15 (VDS) in the clock period after en rises | 18.0 mV, buffer xloop.xsr (VDS, fast replica source) |
+| slow_cold | -185.6 mV, clock gate xclock_gate (dlclkp_1), x15 (VDS) in the clock period after en rises | 50.9 mV, sampler x50 as extracted (VGS) |
+| fast_hot | -162.6 mV, clock enable xclock_enable (and2_1), x5 (VDS) as en falls with clk high | 32.2 mV, buffer xloop.xsr (VDS) |
+
+The clock gate's latch has no reset and is shut while en is low, so it wakes in either state; the
+bench starts it at 0, the state that reads the lower margin (design notes, "Clock gate's latch
+woke in the solver's state").
 
 The kit's flops and latches trap charge on a node of their master latch each time they store a 1,
 2.08 V across a device at a 1.8 V supply at tt, and every kit flop and latch has that stack
@@ -144,7 +148,8 @@ The kit's flops and latches trap charge on a node of their master latch each tim
 recorded attempts on the controller did not bring it inside the limit, so the locked `overstress`
 row and our own target of 50 mV (`overstress_target`) stand in `signoff/pending`, with their best
 figures and the attempts. Over the five crossings that `make crossings` runs, the margin is
--229.2 mV at worst (ss, -40 C, 1.98 V, the clock gate). The row also fails at ff, -40 C, 1.98 V
+-229.2 mV at worst (ss, -40 C, 1.98 V, the clock gate; `make crossings` on 79d48aa, before the
+bench set the latch's state). The row also fails at ff, -40 C, 1.98 V
 (low resistors and capacitors), a crossing that those five do not include.
 
 ### Wire loads
@@ -160,22 +165,22 @@ not counted.
 
 | Configuration | Part | Time |
 |---|---|---|
-| everything | `.ci/run` from a fresh clone, venv, tests, layouts and controller view included | 1101 s |
-| set-up | venv, `make test`, both layouts, the controller's Icarus view | 27 s |
-| reith | spec rows, three corners and 30 mismatch samples, the model bench, ctrl_sim and ctrl_flow | 753 s |
-| reith | planted faults (swapped OTA inputs, late ready, regular-VT followers) | 193 s |
-| reith_clkgen | DRC 6 s, LVS 1 s, extraction 1 s, clkgen_phase 35 s, planted fault 37 s | 72 s |
-| reith_sampler | DRC 5 s, LVS 1 s, extraction 1 s, sampler_ron 52 s, planted fault 3 s | 55 s |
+| everything | `.ci/run` from a fresh clone, venv, tests, layouts and controller view included | 1273 s |
+| set-up | venv, `make test`, both layouts, the controller's Icarus view | 34 s |
+| reith | spec rows, three corners and 30 mismatch samples, the model bench, ctrl_sim and ctrl_flow | 885 s |
+| reith | planted faults (swapped OTA inputs, late ready, regular-VT followers) | 215 s |
+| reith_clkgen | DRC 8 s, LVS 1 s, extraction 1 s, clkgen_phase 35 s, planted fault 39 s | 74 s |
+| reith_sampler | DRC 7 s, LVS 2 s, extraction 2 s, sampler_ron 59 s, planted fault 4 s | 63 s |
 
-These come from the run above, on 8 cores with nothing else running, read from the time stamps of
-its log and signoff's own times per group. Two later `.ci/run`s of the same checks, on fresh clones
-on the same machine with nothing else of ours running, gave the same tables and took longer. On
-1b28cf5 it took 1395 s (set-up 24 s, reith 918 s of spec rows and 267 s of faults, reith_clkgen
-107 s, reith_sampler 78 s). On e477673, which changed documents only, it took 1773 s (set-up 36 s,
-reith 1343 s and 237 s, reith_clkgen 86 s, reith_sampler 69 s), which is over the 25 minutes. In
-that run the stress bench's three decks start about 200 s into the spec rows and take 845 to
-1130 s each, and for their last 475 s nothing else runs. The tt deck alone on the idle machine
-afterwards took 850 s. Each simulation runs on one thread; we have not timed the run on fewer cores.
+These come from the run above, on 8 cores with nothing else of ours running, read from the time
+stamps of its build folders and signoff's own times per group. The spec rows end with the stress
+bench, whose three runs (one for each corner) start 161 to 170 s into them and took 571 to 713 s.
+Before the stress deck used KLU as its solver, those runs took 1175 to 1791 s on this machine and
+the whole `.ci/run` 2559 s (on 398aaf6, while the function bench's runs also took about 1.4 times
+as long as in the run above); on the CI machine that commit's run failed its spec
+group after 2395 s, a time that fits those runs cut at signoff's 30 minutes for a run (design
+notes, "Stress runs cut at signoff's 30 minutes"). Each simulation runs on one thread; we have not
+timed the run on fewer cores.
 
 The datasheet's figures are drawn by `doc/plot_figures.py` from the waveforms of the CI run named
 above, and the model's SFDR curves by `doc/sweeps.py` from `make sweeps`; each figure names its run.
